@@ -1,0 +1,37 @@
+* ac: gain, match and 5.8 GHz rejection in both ranges, sampler load at RFOUT
+
+.include circuit/ptat_ref.spice
+.include circuit/bias_mirror.spice
+.include circuit/gain_stage.spice
+.include circuit/buffer.spice
+.include circuit/lna_core.spice
+.include circuit/coils.spice
+.include circuit/lna.spice
+.include benches/sampler_load.spice
+.include benches/supply.spice
+
+XSUP vdd_pin 0 supply
+XLNA rfin rfout vdd_pin 0 range lna
+XLOAD rfout 0 sampler_load
+
+* antenna, 1 V EMF through 50 ohm
+VSRC src 0 dc 0 ac 1
+RSRC src rfin 50
+
+* RANGE through the driver's output resistance
+VRANGE range_drive 0 dc {vdd}
+RRANGE range_drive range 1k
+
+.control
+set filetype=ascii
+save v(rfin) v(rfout)
+
+* The range is changed with alter, not alterparam and reset, so both runs
+* see the same mismatch sample.
+ac lin 313 0.5e9 20e9
+write ac_hi.raw v(rfin) v(rfout)
+alter VRANGE dc=0
+ac lin 313 0.5e9 20e9
+write ac_lo.raw v(rfin) v(rfout)
+.endc
+.end

@@ -1,0 +1,264 @@
+"""Post script of the ngspice benches: python -m lnameas.post BENCH
+
+Runs from the project root after a bench, reads the bench's ASCII raw files
+from the run folder named by $SIGNOFF_DIR and prints its figures on stdout,
+one 'name = number' a line. Anything missing or not a number (no file, a
+truncated file, no such vector, a NaN result) prints nothing on stdout, a
+message on stderr and exits 1; a wrong command line exits 2.
+
+The file and vector names each bench writes are the constants below.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import rf
+from .raw import RawFileError, read_raw
+
+F0 = 7.875e9                  # Hz, centre of the high range
+BAND = (7.375e9, 8.375e9)     # Hz, band of the gain and match figures
+
+# ac: two AC runs; the input is driven by an EMF of AC_EMF through AC_Z0.
+AC_FILE_HI = "ac_hi.raw"
+AC_FILE_LO = "ac_lo.raw"
+AC_FREQ = "frequency"
+AC_IN = "v(rfin)"
+AC_OUT = "v(rfout)"
+AC_EMF = 1.0                  # V, AC magnitude of the source EMF
+AC_Z0 = 50.0                  # ohm, source resistance and reference
+AC_F_REJECT = 5.8e9           # Hz, the rejection figure's frequency
+
+# noise: .noise with the EMF source as input, noiseless source resistor.
+NOISE_FILE = "noise.raw"
+NOISE_FREQ = "frequency"
+NOISE_INOISE = "inoise_spectrum"
+NOISE_R_SOURCE = 50.0         # ohm
+NOISE_T0 = 290.0              # K
+# The bench's source resistor has noisy=0, so its 290 K noise is added here
+# and the figure holds at every corner temperature.
+NOISE_SOURCE_IN_DECK = False
+
+# sp: two .sp runs with port 1 at RFIN and port 2 at RFOUT.
+SP_FILE_HI = "sp_hi.raw"
+SP_FILE_LO = "sp_lo.raw"
+SP_FREQ = "frequency"
+SP_S11, SP_S12, SP_S21, SP_S22 = "s_1_1", "s_1_2", "s_2_1", "s_2_2"
+SP_BAND = (0.5e9, 20e9)       # Hz, band of the mu figures
+
+# tran: one run, high range until TRAN_T_SWITCH, low range after it.
+TRAN_FILE = "tran.raw"
+TRAN_TIME = "time"
+TRAN_IN = "v(rfin)"
+TRAN_OUT = "v(rfout)"
+TRAN_T_SWITCH = 20e-9         # s, when the bench switches the range
+TRAN_WINDOW_HI = (TRAN_T_SWITCH - 6e-9, TRAN_T_SWITCH - 1e-9)   # s
+TRAN_WINDOW_LO = (TRAN_T_SWITCH + 4e-9, TRAN_T_SWITCH + 9e-9)   # s
+
+# startup: supply ramp; i(vdd) < 0 while the supply delivers current.
+STARTUP_FILE = "startup.raw"
+STARTUP_TIME = "time"
+STARTUP_IDD = "i(vdd)"
+STARTUP_IC = "i(l.xlna.xcoils.l1)"
+# +1 if 'VL1 a b 0' has a on the side the emitter current comes from.
+STARTUP_IC_SIGN = 1.0
+STARTUP_MEAN_WINDOW = 1e-6    # s, last part of the run for the means
+STARTUP_PP_WINDOW = 10e-6     # s, last part of the run for ic_pp_ua
+
+# loop: Tian's two runs, probe 'Vprobe x y' and 'Iinj 0 x'.
+LOOP_FILE_V = "loop_v.raw"    # voltage injection: Vprobe AC 1, Iinj AC 0
+LOOP_FILE_I = "loop_i.raw"    # current injection: Vprobe AC 0, Iinj AC 1
+LOOP_FREQ = "frequency"
+LOOP_V = "v(vx)"            # v(x) at the probe
+LOOP_I = "i(ix)"            # i(vprobe)
+
+# large: one run at fast_hot, RANGE edges from a charged shunt node, then a
+# -25 dBm tone in the high range and a -15 dBm tone in the low range.
+LARGE_FILE = "large.raw"
+LARGE_TIME = "time"
+LARGE_OUT = "v(rfout)"
+LARGE_VB1 = "v(xlna.vb1)"
+LARGE_IC = STARTUP_IC
+LARGE_EDGES = (("settle_fall_ns", 2e-9, (35e-9, 40e-9)),
+               ("settle_rise_ns", 40e-9, (75e-9, 80e-9)))
+LARGE_SETTLE_V = 2e-3         # V, band around the settled RFOUT
+LARGE_WINDOWS = (("idle", (70e-9, 80e-9)),
+                 ("hi", (150e-9, 180e-9)),
+                 ("lo", (255e-9, 285e-9)))
+
+
+class PostError(Exception):
+    """A figure cannot be printed."""
+
+
+def run_dir():
+    """The run folder from $SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise PostError(f"SIGNOFF_DIR={folder} is not a folder")
+    return folder
+
+
+def load(file_name, *names):
+    """The named vectors of a raw file in the run folder, in that order."""
+    path = os.path.join(run_dir(), file_name)
+    vectors = read_raw(path)
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise PostError(
+            f"{path}: no vector {', '.join(repr(n) for n in missing)} "
+            f"(it has {', '.join(sorted(vectors))})")
+    return [vectors[name] for name in names]
+
+
+def bench_ac():
+    figures = {}
+    gains = {}
+    for tag, file_name in (("hi", AC_FILE_HI), ("lo", AC_FILE_LO)):
+        freq, v_in, v_out = load(file_name, AC_FREQ, AC_IN, AC_OUT)
+        gain = rf.gain_db(v_out, v_in)
+        gains[tag] = (freq, gain)
+        figures[f"gain_{tag}_db"] = rf.at(freq, gain, F0)
+        _, s11_band = rf.band(freq, rf.s11_db(v_in, AC_EMF, AC_Z0), *BAND)
+        figures[f"s11_{tag}_max_db"] = rf.worst(s11_band, "max")
+    freq, gain = gains["hi"]
+    _, gain_band = rf.band(freq, gain, *BAND)
+    gain_hi_min = rf.worst(gain_band, "min")
+    return [
+        ("gain_hi_db", figures["gain_hi_db"]),
+        ("gain_hi_min_db", gain_hi_min),
+        ("gain_lo_db", figures["gain_lo_db"]),
+        ("step_db", figures["gain_hi_db"] - figures["gain_lo_db"]),
+        ("s11_hi_max_db", figures["s11_hi_max_db"]),
+        ("s11_lo_max_db", figures["s11_lo_max_db"]),
+        ("rej_5g8_db", gain_hi_min - rf.at(freq, gain, AC_F_REJECT)),
+    ]
+
+
+def bench_noise():
+    freq, inoise = load(NOISE_FILE, NOISE_FREQ, NOISE_INOISE)
+    if np.iscomplexobj(inoise):
+        raise PostError(f"{NOISE_FILE}: {NOISE_INOISE} is complex")
+    nf = rf.nf_db(inoise, NOISE_R_SOURCE, NOISE_T0, NOISE_SOURCE_IN_DECK)
+    return [("nf_db", rf.at(freq, nf, F0))]
+
+
+def bench_sp():
+    figures = []
+    for tag, file_name in (("hi", SP_FILE_HI), ("lo", SP_FILE_LO)):
+        freq, s11, s12, s21, s22 = load(
+            file_name, SP_FREQ, SP_S11, SP_S12, SP_S21, SP_S22)
+        mu = rf.mu(s11, s12, s21, s22)
+        _, mu_band = rf.band(freq, mu, *SP_BAND)
+        figures.append((f"mu_{tag}_min", rf.worst(mu_band, "min")))
+        figures.append((f"s21_{tag}_db",
+                        float(rf.gain_db(rf.at(freq, s21, F0), 1.0))))
+    return [figures[0], figures[2], figures[1], figures[3]]
+
+
+def bench_tran():
+    hi_end, lo_start = TRAN_WINDOW_HI[1], TRAN_WINDOW_LO[0]
+    if not hi_end <= TRAN_T_SWITCH <= lo_start:
+        raise PostError("tran: the windows straddle TRAN_T_SWITCH")
+    t, v_in, v_out = load(TRAN_FILE, TRAN_TIME, TRAN_IN, TRAN_OUT)
+    gains = []
+    for window in (TRAN_WINDOW_HI, TRAN_WINDOW_LO):
+        a_in = rf.tone_amplitude(t, v_in, F0, *window)
+        a_out = rf.tone_amplitude(t, v_out, F0, *window)
+        gains.append(float(rf.gain_db(a_out, a_in)))
+    return [("gain_hi_db", gains[0]), ("gain_lo_db", gains[1]),
+            ("step_db", gains[0] - gains[1])]
+
+
+def bench_startup():
+    t, idd, ic = load(STARTUP_FILE, STARTUP_TIME, STARTUP_IDD, STARTUP_IC)
+    t_end = t[-1]
+    ic_in = rf.mean(t, ic, t_end - STARTUP_MEAN_WINDOW, t_end)
+    idd_mean = rf.mean(t, idd, t_end - STARTUP_MEAN_WINDOW, t_end)
+    ic_pp = rf.peak_to_peak(t, ic, t_end - STARTUP_PP_WINDOW, t_end)
+    return [("ic_in_ua", STARTUP_IC_SIGN * ic_in * 1e6),
+            ("idd_ma", -idd_mean * 1e3),
+            ("ic_pp_ua", ic_pp * 1e6)]
+
+
+def bench_large():
+    t, out, vb1, ic = load(LARGE_FILE, LARGE_TIME, LARGE_OUT, LARGE_VB1,
+                           LARGE_IC)
+    figures = []
+    for name, t_edge, (t_start, t_stop) in LARGE_EDGES:
+        final = rf.mean(t, out, t_start, t_stop)
+        after = (t > t_edge) & (t < t_stop)
+        outside = np.nonzero(np.abs(out[after] - final) > LARGE_SETTLE_V)[0]
+        last = t[after][outside[-1]] if outside.size else t_edge
+        if last >= t_start:
+            raise PostError(f"{name}: RFOUT has not settled by {t_start} s")
+        figures.append((name, (last - t_edge) * 1e9))
+    idle = None
+    for name, (t_start, t_stop) in LARGE_WINDOWS:
+        figures.append((f"ic_{name}_ua",
+                        STARTUP_IC_SIGN * rf.mean(t, ic, t_start, t_stop) * 1e6))
+        vb1_mean = rf.mean(t, vb1, t_start, t_stop) * 1e3
+        figures.append((f"vb1_{name}_mv", vb1_mean))
+        if idle is None:
+            idle = vb1_mean
+        else:
+            figures.append((f"vb1_shift_{name}_mv", vb1_mean - idle))
+    return figures
+
+
+def bench_loop():
+    freq, vx1, ix1 = load(LOOP_FILE_V, LOOP_FREQ, LOOP_V, LOOP_I)
+    freq2, vx2, ix2 = load(LOOP_FILE_I, LOOP_FREQ, LOOP_V, LOOP_I)
+    if freq.shape != freq2.shape or not np.allclose(freq, freq2,
+                                                    rtol=1e-12, atol=0):
+        raise PostError(f"{LOOP_FILE_V} and {LOOP_FILE_I} differ in "
+                        f"frequencies")
+    margin = rf.loop_margin(freq, rf.tian_loop_gain(vx1, ix1, vx2, ix2))
+    return [("pm_deg", margin.pm_deg), ("loop_first_db", margin.dc_db),
+            ("f_cross_hz", margin.f_cross_hz)]
+
+
+BENCHES = {
+    "ac": bench_ac,
+    "noise": bench_noise,
+    "sp": bench_sp,
+    "tran": bench_tran,
+    "startup": bench_startup,
+    "loop": bench_loop,
+    "large": bench_large,
+}
+
+
+def figure_lines(bench):
+    """The lines 'name = number' of a bench; raises on any failure."""
+    lines = []
+    for name, value in BENCHES[bench]():
+        value = complex(value)
+        if value.imag != 0 or not math.isfinite(value.real):
+            raise PostError(f"{name} is {value}, not a real number")
+        lines.append(f"{name} = {value.real:.12g}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m lnameas.post {{{','.join(BENCHES)}}}",
+              file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        lines = figure_lines(bench)
+    except (PostError, RawFileError, rf.MeasurementError) as err:
+        print(f"lnameas.post {bench}: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

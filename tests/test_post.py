@@ -1,0 +1,256 @@
+"""The post script's command line on synthetic raw files with known figures,
+and its refusals."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lnameas import post
+from lnameas.raw import write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
+
+
+def run_post(bench, folder):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "lnameas.post", bench],
+                          cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=60)
+
+
+def figures(bench, folder):
+    """Run the CLI, check every line's form, return name -> float."""
+    proc = run_post(bench, folder)
+    assert proc.returncode == 0, proc.stderr
+    result = {}
+    for line in proc.stdout.splitlines():
+        match = LINE.match(line)
+        assert match, f"not a 'name = number' line: {line!r}"
+        result[match.group(1)] = float(match.group(2))
+    return result
+
+
+def assert_fails(bench, folder, message):
+    proc = run_post(bench, folder)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert re.search(message, proc.stderr), proc.stderr
+
+
+# ac: gain and S11 shapes with known worst points
+
+AC_FREQ = 1e9 + 25e6 * np.arange(761)           # 1 to 20 GHz, on the edges
+X = (AC_FREQ - post.F0) / 0.5e9                  # -1 and +1 at the edges
+
+
+def ac_files(folder, hi_gain_db=None, tilt=0.5):
+    shapes = {
+        # gain: 15 dB at F0, 15 - 2 -+ tilt dB at the low and high edges
+        "hi": (15 - 2 * X ** 2 + tilt * X, -12 + 3 * X),
+        "lo": (5 - 0.5 * X ** 2 - 0.2 * X, -15 - 2 * X),
+    }
+    if hi_gain_db is not None:
+        shapes["hi"] = (hi_gain_db, shapes["hi"][1])
+    for tag, (gain_db, s11_db) in shapes.items():
+        s11 = 10 ** (s11_db / 20) * np.exp(1j * (0.3 + X))
+        v_in = post.AC_EMF * (1 + s11) / 2
+        v_out = v_in * 10 ** (gain_db / 20) * np.exp(-1.2j * X)
+        write_raw(Path(folder) / f"ac_{tag}.raw",
+                  {"frequency": AC_FREQ, "v(rfin)": v_in, "v(rfout)": v_out})
+
+
+@pytest.mark.parametrize("tilt", [0.5, -0.5])
+def test_ac_figures(tmp_path, tilt):
+    # The least in-band gain is at the low edge, then at the high one.
+    ac_files(tmp_path, tilt=tilt)
+    got = figures("ac", tmp_path)
+    gain_5g8 = 15 - 2 * 4.15 ** 2 - tilt * 4.15
+    expected = {
+        "gain_hi_db": 15.0, "gain_hi_min_db": 12.5, "gain_lo_db": 5.0,
+        "step_db": 10.0, "s11_hi_max_db": -9.0, "s11_lo_max_db": -13.0,
+        "rej_5g8_db": 12.5 - gain_5g8,
+    }
+    assert list(got) == list(expected)
+    for name, value in expected.items():
+        assert got[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_ac_nan_fails(tmp_path):
+    gain = 15 - 2 * X ** 2
+    gain[100] = np.nan
+    ac_files(tmp_path, hi_gain_db=gain)
+    assert_fails("ac", tmp_path, "NaN")
+
+
+def test_ac_missing_file_fails(tmp_path):
+    ac_files(tmp_path)
+    (tmp_path / "ac_lo.raw").unlink()
+    assert_fails("ac", tmp_path, "ac_lo.raw: no such raw file")
+
+
+def test_ac_truncated_file_fails(tmp_path):
+    ac_files(tmp_path)
+    path = tmp_path / "ac_hi.raw"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-40]))
+    assert_fails("ac", tmp_path, "truncated")
+
+
+def test_ac_missing_vector_fails(tmp_path):
+    ac_files(tmp_path)
+    path = tmp_path / "ac_hi.raw"
+    path.write_text(path.read_text().replace("v(rfout)", "v(out)"))
+    assert_fails("ac", tmp_path, r"no vector 'v\(rfout\)'")
+
+
+def test_ac_garbled_line_fails(tmp_path):
+    ac_files(tmp_path)
+    path = tmp_path / "ac_hi.raw"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[200] = "\t1.0e+00,garbage\n"
+    path.write_text("".join(lines))
+    assert_fails("ac", tmp_path, "not a complex number")
+
+
+def test_ac_band_not_covered_fails(tmp_path):
+    for tag in ("hi", "lo"):
+        write_raw(tmp_path / f"ac_{tag}.raw",
+                  {"frequency": [6e9, 8e9], "v(rfin)": [0.4, 0.4],
+                   "v(rfout)": [2.0, 2.0]})
+    assert_fails("ac", tmp_path, "does not cover")
+
+
+def test_no_signoff_dir_fails(tmp_path):
+    assert_fails("ac", None, "SIGNOFF_DIR is not set")
+    assert_fails("ac", tmp_path / "absent", "not a folder")
+
+
+def test_unknown_bench_fails(tmp_path):
+    proc = run_post("dc", tmp_path)
+    assert proc.returncode == 2 and proc.stdout == ""
+    assert "usage" in proc.stderr
+
+
+# noise
+
+def test_noise_figure(tmp_path):
+    freq = np.linspace(5e9, 10e9, 11)
+    excess = freq / 5e9    # noise factor 2.575 at 7.875 GHz
+    density = np.sqrt(excess * 4 * 1.380649e-23 * 290 * 50)
+    write_raw(tmp_path / "noise.raw",
+              {"frequency": freq, "inoise_spectrum": density})
+    got = figures("noise", tmp_path)
+    assert got == pytest.approx({"nf_db": 10 * np.log10(2.575)}, abs=1e-3)
+
+
+def test_noise_missing_file_fails(tmp_path):
+    assert_fails("noise", tmp_path, "noise.raw: no such raw file")
+
+
+# tran
+
+def tran_file(folder, seed=7):
+    period = 1 / post.F0
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(period / 100, period / 40, 20000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= 30e-9]
+    # 14 dB before the switch, 4 dB from 1 ns after it on.
+    gain_db = np.where(t < post.TRAN_T_SWITCH, 14.0, 4.0)
+    ramp = (t >= post.TRAN_T_SWITCH) & (t < post.TRAN_T_SWITCH + 1e-9)
+    gain_db[ramp] = 14.0 - 10.0 * (t[ramp] - post.TRAN_T_SWITCH) / 1e-9
+    phase = 2 * np.pi * post.F0 * t
+    v_in = 0.4 + 0.01 * np.sin(phase)
+    v_out = 0.9 + 0.01 * 10 ** (gain_db / 20) * np.sin(phase - 2.0)
+    write_raw(Path(folder) / "tran.raw",
+              {"time": t, "v(rfin)": v_in, "v(rfout)": v_out})
+
+
+def test_tran_figures(tmp_path):
+    tran_file(tmp_path)
+    got = figures("tran", tmp_path)
+    assert list(got) == ["gain_hi_db", "gain_lo_db", "step_db"]
+    assert got["gain_hi_db"] == pytest.approx(14.0, abs=0.01)
+    assert got["gain_lo_db"] == pytest.approx(4.0, abs=0.01)
+    assert got["step_db"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_tran_too_short_fails(tmp_path):
+    t = np.linspace(0, 15e-9, 20000)
+    write_raw(tmp_path / "tran.raw",
+              {"time": t, "v(rfin)": np.sin(2 * np.pi * post.F0 * t),
+               "v(rfout)": np.sin(2 * np.pi * post.F0 * t)})
+    assert_fails("tran", tmp_path, "outside the data")
+
+
+# startup
+
+def startup_file(folder):
+    """Ramp and overshoot early; in the last 10 us a 40 uA peak-to-peak
+    triangle about 250 uA, sampled densely on its upper halves only."""
+    early = np.linspace(0.0, 90e-6, 181)
+    vertices = 90e-6 + 0.125e-6 * np.arange(81)        # to 100 us
+    rng = np.random.default_rng(3)
+    # Vertex k is -1 for even k, +1 for odd k: the triangle is above its
+    # mean from a quarter period after an even vertex for half a period.
+    t_extra = [rng.uniform(vertices[k] + 0.0625e-6,
+                           vertices[k] + 0.1875e-6, 30)
+               for k in range(0, 80, 2)]
+    t = np.unique(np.concatenate([early, vertices] + t_extra))
+    phase = (t - 90e-6) / 0.125e-6          # one vertex per unit
+    tri = np.interp(phase, np.arange(81),
+                    np.where(np.arange(81) % 2 == 0, -1.0, 1.0))
+    ic = np.where(t < 90e-6, 250e-6 * (t / 90e-6), 250e-6 + 20e-6 * tri)
+    ic[np.argmin(abs(t - 50e-6))] = 600e-6  # overshoot, before the window
+    idd = np.where(t < 99e-6, -5e-3, -3.2e-3)
+    write_raw(Path(folder) / "startup.raw",
+              {"time": t, "i(vdd)": idd, post.STARTUP_IC: ic})
+    return t, ic
+
+
+def test_startup_figures(tmp_path):
+    t, ic = startup_file(tmp_path)
+    last = t >= 99e-6
+    assert np.mean(ic[last]) > 255e-6   # a plain sample mean would be off
+    got = figures("startup", tmp_path)
+    assert list(got) == ["ic_in_ua", "idd_ma", "ic_pp_ua"]
+    assert got["ic_in_ua"] == pytest.approx(250.0, abs=1e-6)
+    assert got["idd_ma"] == pytest.approx(3.2, abs=1e-9)
+    assert got["ic_pp_ua"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_startup_missing_vector_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 101)
+    write_raw(tmp_path / "startup.raw",
+              {"time": t, "i(vdd)": -np.ones_like(t) * 1e-3})
+    assert_fails("startup", tmp_path,
+                 "no vector '" + re.escape(post.STARTUP_IC) + "'")
+
+
+# loop (the known answer from ngspice is in test_ngspice.py)
+
+def test_loop_files_on_different_sweeps_fail(tmp_path):
+    freq = np.logspace(3, 9, 61)
+    one = np.ones(61, dtype=complex)
+    write_raw(tmp_path / "loop_v.raw",
+              {"frequency": freq, post.LOOP_V: one, post.LOOP_I: one})
+    write_raw(tmp_path / "loop_i.raw",
+              {"frequency": freq * 1.01, post.LOOP_V: one, post.LOOP_I: one})
+    assert_fails("loop", tmp_path, "differ in frequencies")
+
+
+def test_loop_missing_file_fails(tmp_path):
+    assert_fails("loop", tmp_path, "loop_v.raw: no such raw file")
+
+
+def test_sp_missing_file_fails(tmp_path):
+    assert_fails("sp", tmp_path, "sp_hi.raw: no such raw file")

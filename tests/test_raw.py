@@ -1,0 +1,148 @@
+"""lnameas.raw on the committed ngspice sample and on damaged copies."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lnameas.raw import RawFileError, read_raw, write_raw
+
+CASES = Path(__file__).resolve().parent / "cases"
+SAMPLE = CASES / "rc_sample.raw"
+
+
+def rc_response(freq):
+    """v(out) of rc_sample.sp: R = 1 kohm, C = 1 nF, 1 V AC in."""
+    return 1.0 / (1.0 + 2j * np.pi * freq * 1e3 * 1e-9)
+
+
+def test_sample_was_written_by_ngspice_from_its_deck():
+    head = SAMPLE.read_text().splitlines()[:3]
+    assert head[0].startswith("Title: rc low-pass sample")
+    assert "written by ngspice from tests/cases/rc_sample.sp" in head[0]
+    assert head[2].startswith("Command: ngspice")
+    assert (CASES / "rc_sample.sp").is_file()
+
+
+def test_sample_values():
+    data = read_raw(SAMPLE)
+    assert sorted(data) == ["frequency", "i(v1)", "v(in)", "v(out)"]
+    assert data["frequency"].dtype == float
+    np.testing.assert_allclose(data["frequency"], [1e3, 1e4, 1e5, 1e6],
+                               rtol=1e-12)
+    np.testing.assert_allclose(data["v(in)"], 1.0)
+    np.testing.assert_allclose(data["v(out)"], rc_response(data["frequency"]),
+                               rtol=1e-12)
+    # The source delivers current: ngspice's branch current is negative.
+    np.testing.assert_allclose(data["i(v1)"],
+                               -(data["v(in)"] - data["v(out)"]) / 1e3,
+                               rtol=1e-9)
+
+
+def _copy(tmp_path, text):
+    path = tmp_path / "damaged.raw"
+    path.write_text(text)
+    return path
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RawFileError, match="no such raw file"):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_truncated_by_whole_points(tmp_path):
+    lines = SAMPLE.read_text().splitlines(keepends=True)
+    path = _copy(tmp_path, "".join(lines[:-5]))   # last point dropped
+    with pytest.raises(RawFileError, match="3 points.*truncated"):
+        read_raw(path)
+
+
+def test_truncated_inside_a_point(tmp_path):
+    lines = SAMPLE.read_text().splitlines(keepends=True)
+    path = _copy(tmp_path, "".join(lines[:-2]))   # last value dropped
+    with pytest.raises(RawFileError, match="truncated"):
+        read_raw(path)
+
+
+def test_truncated_mid_line(tmp_path):
+    text = SAMPLE.read_text().rstrip("\n")
+    path = _copy(tmp_path, text[:-4])   # last number cut short
+    with pytest.raises(RawFileError, match="middle of a line"):
+        read_raw(path)
+
+
+def test_truncated_in_header(tmp_path):
+    text = SAMPLE.read_text()
+    path = _copy(tmp_path, text[:text.index("Variables:") + 40])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_empty_file(tmp_path):
+    with pytest.raises(RawFileError):
+        read_raw(_copy(tmp_path, ""))
+
+
+def test_more_points_than_the_header(tmp_path):
+    text = SAMPLE.read_text().replace("No. Points: 4", "No. Points: 3")
+    with pytest.raises(RawFileError, match="No. Points: 3"):
+        read_raw(_copy(tmp_path, text))
+
+
+def test_variable_count_mismatch(tmp_path):
+    text = SAMPLE.read_text().replace("No. Variables: 4", "No. Variables: 5")
+    with pytest.raises(RawFileError, match="No. Variables: 5"):
+        read_raw(_copy(tmp_path, text))
+
+
+def test_garbled_value(tmp_path):
+    text = SAMPLE.read_text().replace("7.169568003248978e-01",
+                                      "7.16956800x248978e-01")
+    with pytest.raises(RawFileError, match="v\\(out\\)' point 2"):
+        read_raw(_copy(tmp_path, text))
+
+
+def test_garbled_complex_value(tmp_path):
+    text = SAMPLE.read_text().replace(
+        "7.169568003248978e-01,-4.504772433683886e-01",
+        "7.169568003248978e-01 -4.504772433683886e-01")
+    with pytest.raises(RawFileError):
+        read_raw(_copy(tmp_path, text))
+
+
+def test_misnumbered_point(tmp_path):
+    text = SAMPLE.read_text().replace("\n 2\t", "\n 7\t")
+    with pytest.raises(RawFileError, match="point 2 is numbered 7"):
+        read_raw(_copy(tmp_path, text))
+
+
+def test_binary_file_refused(tmp_path):
+    text = SAMPLE.read_text()
+    head = text[:text.index("Values:")]
+    path = tmp_path / "binary.raw"
+    path.write_bytes(head.encode() + b"Binary:\n" + bytes(range(256)))
+    with pytest.raises(RawFileError, match="ascii"):
+        read_raw(path)
+
+
+def test_first_plot_of_a_multi_plot_file(tmp_path):
+    text = SAMPLE.read_text()
+    second = text.replace("No. Points: 4", "No. Points: 1")
+    second = second[:second.index("\n 1\t") + 1]
+    data = read_raw(_copy(tmp_path, text + second))
+    assert len(data["v(out)"]) == 4
+
+
+def test_round_trip_real_and_complex(tmp_path):
+    t = np.array([0.0, 1e-9, 3e-9])
+    write_raw(tmp_path / "r.raw", {"time": t, "V(A)": [1.0, -2.5, 3e-7]})
+    data = read_raw(tmp_path / "r.raw")
+    np.testing.assert_array_equal(data["time"], t)
+    np.testing.assert_array_equal(data["v(a)"], [1.0, -2.5, 3e-7])
+    write_raw(tmp_path / "c.raw", {"frequency": [1e9, 2e9],
+                                   "s_2_1": [1 - 2j, -0.5j],
+                                   "vdd#branch": [1.0, 2.0]})
+    data = read_raw(tmp_path / "c.raw")
+    assert data["frequency"].dtype == float
+    np.testing.assert_array_equal(data["s_2_1"], [1 - 2j, -0.5j])
+    np.testing.assert_array_equal(data["i(vdd)"], [1.0, 2.0])
