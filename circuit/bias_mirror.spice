@@ -19,10 +19,11 @@ XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p p
 * 100 MHz, so the loop needs only a few pF of Miller capacitance.
 XQSINK VB1 VB1 GND GND npn13G2 Nx=2
 
-* Miller compensation across the helper stage
-XCC IREF comp_mid cap_cmim w=36.5u l=36.5u
-* nulling resistor, about 1/gm of XMN, cancels the right-half-plane zero
-XRZ comp_mid helper_drain GND rppd w=0.5u l=11.5u
+* Miller compensation across the helper stage, 3 pF
+XCC IREF comp_mid cap_cmim w=44.7u l=44.7u
+* nulling resistor, 9.5 kohm is above 1/gm of XMN at every corner, so the
+* Miller zero sits in the left half plane
+XRZ comp_mid helper_drain GND rppd w=0.5u l=18u
 
 * RF ground for the secondary's cold end, 5 pF keeps it under 5 ohm at cap bcs
 XCVB VB1 GND cap_cmim w=57.7u l=57.7u
