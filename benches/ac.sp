@@ -28,10 +28,16 @@ save v(rfin) v(rfout)
 
 * The range is changed with alter, not alterparam and reset, so both runs
 * see the same mismatch sample.
+let range_high = @VRANGE[dc]
 ac lin 313 0.5e9 20e9
 write ac_hi.raw v(rfin) v(rfout)
 alter VRANGE dc=0
 ac lin 313 0.5e9 20e9
 write ac_lo.raw v(rfin) v(rfout)
+
+* high range again, must repeat the first run exactly
+alter VRANGE dc=$&range_high
+ac lin 313 0.5e9 20e9
+write ac_hi_again.raw v(rfin) v(rfout)
 .endc
 .end

@@ -24,6 +24,7 @@ BAND = (7.375e9, 8.375e9)     # Hz, band of the gain and match figures
 # ac: two AC runs; the input is driven by an EMF of AC_EMF through AC_Z0.
 AC_FILE_HI = "ac_hi.raw"
 AC_FILE_LO = "ac_lo.raw"
+AC_FILE_AGAIN = "ac_hi_again.raw"   # high range once more, same sample
 AC_FREQ = "frequency"
 AC_IN = "v(rfin)"
 AC_OUT = "v(rfout)"
@@ -125,6 +126,8 @@ def bench_ac():
         figures[f"gain_{tag}_db"] = rf.at(freq, gain, F0)
         _, s11_band = rf.band(freq, rf.s11_db(v_in, AC_EMF, AC_Z0), *BAND)
         figures[f"s11_{tag}_max_db"] = rf.worst(s11_band, "max")
+    freq, v_in, v_out = load(AC_FILE_AGAIN, AC_FREQ, AC_IN, AC_OUT)
+    repeat = rf.at(freq, rf.gain_db(v_out, v_in), F0) - figures["gain_hi_db"]
     freq, gain = gains["hi"]
     _, gain_band = rf.band(freq, gain, *BAND)
     gain_hi_min = rf.worst(gain_band, "min")
@@ -136,6 +139,7 @@ def bench_ac():
         ("s11_hi_max_db", figures["s11_hi_max_db"]),
         ("s11_lo_max_db", figures["s11_lo_max_db"]),
         ("rej_5g8_db", gain_hi_min - rf.at(freq, gain, AC_F_REJECT)),
+        ("repeat_db", repeat),
     ]
 
 

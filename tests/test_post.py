@@ -66,6 +66,11 @@ def ac_files(folder, hi_gain_db=None, tilt=0.5):
         v_out = v_in * 10 ** (gain_db / 20) * np.exp(-1.2j * X)
         write_raw(Path(folder) / f"ac_{tag}.raw",
                   {"frequency": AC_FREQ, "v(rfin)": v_in, "v(rfout)": v_out})
+        if tag == "hi":
+            # the repeated high-range run, 0.25 dB off to show in repeat_db
+            write_raw(Path(folder) / post.AC_FILE_AGAIN,
+                      {"frequency": AC_FREQ, "v(rfin)": v_in,
+                       "v(rfout)": v_out * 10 ** (0.25 / 20)})
 
 
 @pytest.mark.parametrize("tilt", [0.5, -0.5])
@@ -77,7 +82,7 @@ def test_ac_figures(tmp_path, tilt):
     expected = {
         "gain_hi_db": 15.0, "gain_hi_min_db": 12.5, "gain_lo_db": 5.0,
         "step_db": 10.0, "s11_hi_max_db": -9.0, "s11_lo_max_db": -13.0,
-        "rej_5g8_db": 12.5 - gain_5g8,
+        "rej_5g8_db": 12.5 - gain_5g8, "repeat_db": 0.25,
     }
     assert list(got) == list(expected)
     for name, value in expected.items():

@@ -8,7 +8,7 @@ Matched 3 dB resistive pad, fixture of the lnameas tests
 * Everything is at 290 K (.options temp). Note: an instance 'temp=' on a
 * resistor does not set its noise temperature in ngspice 45; use
 * .options temp or dtemp.
-* Writes noise.raw, ac_hi.raw and ac_lo.raw (the same run twice) in the
+* Writes noise.raw, ac_hi.raw, ac_lo.raw and ac_hi_again.raw (the same run) in the
 * current folder.
 .options temp=16.85 tnom=16.85
 .param k={pwr(10, 3/20)}
@@ -27,5 +27,6 @@ write noise.raw frequency inoise_spectrum
 ac lin 21 5e9 10e9
 write ac_hi.raw frequency v(rfin) v(rfout)
 write ac_lo.raw frequency v(rfin) v(rfout)
+write ac_hi_again.raw frequency v(rfin) v(rfout)
 .endc
 .end

@@ -1,0 +1,198 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it. They worked
+concrete cases through the plan by hand and reported only faults they could show. The first table
+keeps those findings and what became of them. Later changes to the architecture were reviewed the
+same way, by a fresh reviewer who read only the specification and the changed plan. Their findings
+are in the second and third tables, and the cases of a second review of the plan are in the last one.
+
+"Covered by" names the locked row, the project's own row in ``signoff/lna.toml`` or the run that
+shows the case. Every row named there runs in ``signoff run signoff/lna.toml`` at tt, slow_cold and
+fast_hot unless it says otherwise.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fast_hot Q1's VCB is about 1 V and its base current reverses (0.6 to 1 uA out of the base).
+       A helper PMOS that can only source cuts off, VB1 floats up and Q1 runs away.
+     - blocks
+     - A standing sink on VB1 keeps the helper PMOS sourcing in class A. It is a diode-connected
+       npn13G2 (Nx = 2, about 70 uA at tt) instead of the plan's rppd, see change A below.
+     - Row startup (100 to 500 uA); own rows large_vb1_high, large_vb1_low and large_q1_current at
+       fast_hot under -25 dBm and -15 dBm tones (VB1 moves by less than 0.1 mV). The helper PMOS
+       current is not printed yet.
+   * - R2
+     - With VB1's MIM as the dominant pole the helper loop crosses over near 0.8 GHz while the
+       reference collector's pole sits near 10 MHz, so the loop oscillates at a few MHz.
+     - blocks
+     - Miller capacitor (3 pF) with a 9.5 kohm nulling rppd across the helper's NMOS stage, so the
+       reference collector is the dominant pole.
+     - Row bias_loop from the loop bench (Tian's double injection at the helper PMOS gate); startup
+       prints Q1's peak-to-peak current over the last 10 us.
+   * - R3
+     - An rppd between the coupling MIM and the switch loads the high-range tank with R(1 + Q^2) and
+       cuts the step to 6 or 7 dB.
+     - misses gain_step
+     - Shunt branch in the order C1, MIM, hv NMOS switch, rppd, GND.
+     - Rows gain_step and gain_step_mismatch.
+   * - R4
+     - The supply ramp couples the MIM/switch node to about 0.9 VDD with RANGE high, and the first
+       RANGE edge dumps that charge into the tank.
+     - degrades
+     - About 20 kohm of rppd from that node to GND.
+     - Own rows range_settle_fall and range_settle_rise (bench large, node charged to 0.9 VDD by
+       .ic, RANGE stepped both ways).
+   * - R5
+     - The tank's noise term of a matched common-base stage is 4 Rs/Rp, not 0.10, so NF is about
+       3.1 dB at tt and 3.8 to 4.1 dB at fast_hot.
+     - degrades
+     - Budget corrected, NF judged at every corner, coil losses kept in the noise run.
+     - Rows nf and nf_typical (stretch). The .noise contributions for the datasheet are not listed
+       yet.
+   * - R6
+     - The gain step spreads with high-range detuning, the rppd corner and Cbc feedback to 8.2 to
+       12.5 dB over corners and 7.2 to 7.6 dB at the ss, 105 C, 1.35 V crossing.
+     - misses gain_step
+     - Tank Q and the shunt set from corner runs (high-range loaded Q about 4).
+     - Rows gain_step and gain_step_mismatch. The crossings are not run yet (pending).
+   * - R7
+     - An ngspice port at RFOUT puts its 50 ohm into the operating point and pulls about 11 mA
+       through the follower.
+     - wrong figure
+     - Port 2 through a 1 nF DC block in the sp bench.
+     - The sp bench prints idd_sp_ma (1.935 mA at tt), equal to the start-up bench's idd_ma.
+   * - R8
+     - L1's 7.4 ohm sits in Q1's emitter but not in the reference's, so Q1's current is 7 % low.
+     - degrades
+     - The reference HBT's emitter carries 8 x 7.42 = 59.4 ohm of rppd.
+     - Rows s11_high, s11_low and gain_high.
+   * - R9
+     - A large tone raises Q1's mean current and the gain first expands, so a tanh knee fitted at one
+       drive level has no solution.
+     - misses p1db rows
+     - The model bench will bisect for the transistors' own -1 dB level per range and corner.
+     - Rows p1db_high, p1db_low and model_agreement, pending until the model is built. The large
+       bench already shows the mean current rising from 326 uA to 919 uA at fast_hot under a
+       -15 dBm tone.
+   * - R10
+     - The 100 us start-up ramp is the longest run and ngspice caps its step at tstep.
+     - minor
+     - tstep 10 ns in the start-up deck.
+     - CI time printed by ``.ci/run``.
+
+Review of change A to D (diode sink, tail, bypass, loop sweep)
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the tank MIM returned to GND, the tank's circulating current flows through the bypass.
+       A 2 pF bypass beside a 5 ohm damped branch leaves VDD at 3.3 - j2.9 ohm in band, so L3's
+       effective Q falls to 7.3, the gain drops 1.2 to 1.6 dB and the step can fall below 8 dB.
+     - misses gain_step
+     - Tank MIM returned to VDD at L3's supply end, bypass raised to 4 pF undamped and 20 pF with
+       5 ohm.
+     - Rows gain_high and gain_step, with the supply lead in every RF bench.
+   * - C2
+     - The model bench was not among the benches that get the supply lead.
+     - wrong figure
+     - The lead is stated once for every RF bench, the model bench's transistor runs included.
+     - Row model_agreement, pending with the model.
+   * - C3
+     - A second copy of IREF through an hv PMOS mirror needs 1.1 to 1.2 V of VSG, so the copy HBT's
+       collector is forward biased by 0.5 to 0.6 V at slow_cold and the tail current falls.
+     - degrades
+     - Tail made of npn13G2 (46 reference areas) with its bases on VB1 through an RC, so there is
+       no PMOS in the tail path.
+     - Row function at slow_cold; the tail current shows in supply_current (1.935 mA at tt).
+   * - C4
+     - The self-heating error of ngspice's AC model does not fade by 100 kHz in a single device,
+       so the stated reason for the sweep's start was wrong.
+     - wrong figure
+     - Reason restated: in the loop the error turns the reference HBT's small output conductance
+       negative below about 10 kHz. At the crossover it changes the reference HBT's gm by about
+       1.6 % and the phase by about one degree.
+     - Row bias_loop; the bench prints loop_dc_db from a DC sweep.
+   * - C5
+     - An rppd carrying the sink's 65 uA from 0.76 V is about 12 kohm, not 3 kohm.
+     - minor
+     - Figure corrected.
+     - None needed.
+   * - C6
+     - A 4 pF VB1 MIM is 5.6 ohm at 7.875 GHz at cap bcs, over the plan's 5 ohm.
+     - minor
+     - VB1 MIM raised to 5 pF.
+     - Rows nf and gain_high at fast_hot (cap bcs).
+
+Review of the corrected changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - VB1's pole must count the VBT branch (2 pF behind 90 ohm) and the tail's bases. It sits at
+       about 50 MHz at cap wcs, not 80 MHz, and the margin of a simplified loop falls to about 60
+       degrees.
+     - wrong figure
+     - Figure restated. The loop bench simulates the whole LNA, VBT branch and tail included.
+     - Row bias_loop at every corner.
+   * - D2
+     - The tail's collector-base capacitance couples RFOUT into VBT, so the tail loads RFOUT with
+       about 2.4 mS and 117 fF and costs about 0.36 dB of follower gain.
+     - degrades
+     - None in this stage. The load is part of every simulated figure, and the gain keeps more than
+       5 dB of margin at every corner.
+     - Rows gain_high and gain_high_band.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDD is the tank's RF return but has no bypass and no bench puts impedance in the supply.
+       1 nH of lead in series with L3 moves the tank centre from 7.9 to about 6.4 GHz.
+     - misses gain rows
+     - Damped bypass in lna_core (change C), and every RF bench feeds VDD through 1 nH and
+       0.2 ohm (``benches/supply.spice``), the lead the datasheet will state. With the lead the
+       tt gain is 17.4 dB against 17.8 dB from a stiff supply.
+     - Rows gain_high, gain_high_band, gain_step, s11_high, mu_high and mu_low.
+   * - S2
+     - Changing RANGE by alterparam and reset between two .ac runs could take the two ranges
+       from different mismatch samples.
+     - wrong figure
+     - RANGE is driven by a voltage source and changed with alter, without reset, in the ac, sp
+       and noise benches.
+     - Row gain_step_mismatch (10 samples).
