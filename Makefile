@@ -14,7 +14,8 @@ all: results
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim-%: .venv/stamp
+# static pattern rule: make skips implicit-rule search for phony targets
+$(addprefix sim-,$(BENCHES)): sim-%: .venv/stamp
 	signoff sim signoff/lna.toml $* --corner tt
 
 results: $(addprefix sim-,$(BENCHES))

@@ -1,12 +1,7 @@
-"""Loop bench of the bias helper: python -m lnameas.loop_bench
+"""Loop bench of the bias helper: python -m lnameas.loop_bench.
 
-We break the helper loop at the gate of the output PMOS (XMP in bias_mirror),
-the loop's high-impedance point, with Tian's probe: a 0 V source in series and
-a 0 A current source into the gate side. The probe goes into a copy of the
-netlist that signoff wrote for this corner, in the run folder, so the cells
-under test are the ones signoff simulates. Both injections run in one ngspice
-deck around the whole LNA, then the phase margin is printed with the DC loop
-gain from a DC sweep of the probe source.
+The probe goes into a copy of the netlist that signoff wrote for the corner,
+so the cells under test are exactly the ones signoff simulates.
 """
 
 import os

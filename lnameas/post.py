@@ -1,13 +1,4 @@
-"""Post script of the ngspice benches: python -m lnameas.post BENCH
-
-Runs from the project root after a bench, reads the bench's ASCII raw files
-from the run folder named by $SIGNOFF_DIR and prints its figures on stdout,
-one 'name = number' a line. Anything missing or not a number (no file, a
-truncated file, no such vector, a NaN result) prints nothing on stdout, a
-message on stderr and exits 1; a wrong command line exits 2.
-
-The file and vector names each bench writes are the constants below.
-"""
+"""Post script of the benches: python -m lnameas.post BENCH."""
 
 import math
 import os

@@ -1,18 +1,4 @@
-"""Reader (and a small writer) for ngspice ASCII raw files.
-
-The benches write their results with ``set filetype=ascii`` and
-``write FILE.raw vec1 vec2 ...``. Such a file holds one or more plots, each
-a header of ``Key: value`` lines, a ``Variables:`` table and a ``Values:``
-section. Only the first plot is read.
-
-In the ``Values:`` section every point is its index followed by one value per
-variable, separated by white space; a complex value is written ``re,im``.
-
-Anything that does not match the header (missing file, fewer or more points
-than ``No. Points``, a variable count other than ``No. Variables``, a value
-that is not a number, a file cut in the middle of a line) raises
-``RawFileError``: a measurement must never go on with part of a file.
-"""
+"""Reader and small writer of ngspice ASCII raw files."""
 
 import os
 import re

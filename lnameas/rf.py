@@ -1,9 +1,4 @@
-"""Measurements on ngspice results: sweeps, RF figures, loop gain, waveforms.
-
-Every function raises ``MeasurementError`` (a ValueError) rather than return
-a made-up value: on empty or NaN input, on a band or instant outside the
-data, on a loop gain that never crosses 1.
-"""
+"""Measurements on ngspice results: RF figures, loop gain and waveforms."""
 
 from typing import NamedTuple
 

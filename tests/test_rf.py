@@ -304,3 +304,17 @@ def test_window_refused(window):
         rf.mean(t, t, *window)
     with pytest.raises(MeasurementError):
         rf.peak_to_peak(t, t, *window)
+
+
+def test_loop_margin_accepts_a_dominant_pole_below_the_sweep():
+    # T = 1000 / (s/w1) (1 + s/w2): -90 degrees at the start, crossover near
+    # 1 MHz with w2 at 2 MHz, so the margin is 90 - atan(f_c / 2 MHz).
+    freq = np.logspace(5, 9, 401)
+    s = 2j * np.pi * freq
+    w1, w2 = 2 * np.pi * 1e3, 2 * np.pi * 2e6
+    loop = 1000 / ((s / w1) * (1 + s / w2))
+    margin = rf.loop_margin(freq, loop)
+    assert margin.pm_deg == pytest.approx(
+        90 - np.degrees(np.arctan(margin.f_cross_hz / 2e6)), abs=0.2)
+    with pytest.raises(MeasurementError, match="negative"):
+        rf.loop_margin(freq, -1j * loop)
