@@ -8,7 +8,7 @@ trimmed.
 
 The input is a common-base npn13G2 whose base is driven by the inverted secondary of a transformer in
 its emitter, so the input conductance is gm(1 + k n) and 10 mS of gm gives a 50 ohm match. The input
-device runs from a PTAT current, so gm = IC/VT and the match hold over temperature. The collector
+device runs from a PTAT current, so gm = IC/VT and the match holds over temperature. The collector
 drives an LC tank, and an emitter follower drives the sampler. In the low range a hv NMOS switch
 connects a MIM-coupled rppd across the tank.
 
