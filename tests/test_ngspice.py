@@ -2,7 +2,6 @@
 these tests fail, not skip, without it)."""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,20 +11,10 @@ import pytest
 
 from lnameas import rf
 from lnameas.raw import read_raw
+from conftest import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def run_ngspice(deck, folder):
-    """Run a deck in batch mode in folder (where its raw files go)."""
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not installed; these tests need it"
-    proc = subprocess.run([exe, "-b", str(deck)], cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-    output = proc.stdout + proc.stderr
-    assert proc.returncode == 0, output
-    assert "rror" not in output, output
 
 
 def post_figures(bench, folder):
@@ -78,15 +67,6 @@ def test_rc_deck_read_back(tmp_path):
     np.testing.assert_allclose(tran["i(v1)"][late],
                                -(1.0 - tran["v(out)"][late]) / 1e3,
                                atol=1e-9)
-
-
-def test_committed_sample_matches_its_deck(tmp_path):
-    run_ngspice(CASES / "rc_sample.sp", tmp_path)
-    fresh = read_raw(tmp_path / "rc_sample.raw")
-    kept = read_raw(CASES / "rc_sample.raw")
-    assert sorted(fresh) == sorted(kept)
-    for name in kept:
-        np.testing.assert_allclose(kept[name], fresh[name], rtol=1e-12)
 
 
 def test_matched_3db_pad(tmp_path):

@@ -1,4 +1,4 @@
-"""lnameas.raw on the committed ngspice sample and on damaged copies."""
+"""lnameas.raw on an ngspice sample and on damaged copies."""
 
 from pathlib import Path
 
@@ -8,7 +8,6 @@ import pytest
 from lnameas.raw import RawFileError, read_raw, write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
-SAMPLE = CASES / "rc_sample.raw"
 
 
 def rc_response(freq):
@@ -16,16 +15,16 @@ def rc_response(freq):
     return 1.0 / (1.0 + 2j * np.pi * freq * 1e3 * 1e-9)
 
 
-def test_sample_was_written_by_ngspice_from_its_deck():
-    head = SAMPLE.read_text().splitlines()[:3]
+def test_sample_was_written_by_ngspice_from_its_deck(rc_sample):
+    head = rc_sample.read_text().splitlines()[:3]
     assert head[0].startswith("Title: rc low-pass sample")
     assert "written by ngspice from tests/cases/rc_sample.sp" in head[0]
     assert head[2].startswith("Command: ngspice")
     assert (CASES / "rc_sample.sp").is_file()
 
 
-def test_sample_values():
-    data = read_raw(SAMPLE)
+def test_sample_values(rc_sample):
+    data = read_raw(rc_sample)
     assert sorted(data) == ["frequency", "i(v1)", "v(in)", "v(out)"]
     assert data["frequency"].dtype == float
     np.testing.assert_allclose(data["frequency"], [1e3, 1e4, 1e5, 1e6],
@@ -39,6 +38,18 @@ def test_sample_values():
                                rtol=1e-9)
 
 
+def _edit_value_line(text, point, name, edit):
+    """Apply edit to the line that holds one variable of one point."""
+    lines = text.split("\n")
+    names = [line.split("\t")[2] for line in lines
+             if line.startswith("\t") and line.count("\t") >= 3]
+    first = lines.index(next(line for line in lines
+                             if line.startswith(f" {point}\t")))
+    where = first + names.index(name)
+    lines[where] = edit(lines[where])
+    return "\n".join(lines)
+
+
 def _copy(tmp_path, text):
     path = tmp_path / "damaged.raw"
     path.write_text(text)
@@ -50,29 +61,29 @@ def test_missing_file(tmp_path):
         read_raw(tmp_path / "absent.raw")
 
 
-def test_truncated_by_whole_points(tmp_path):
-    lines = SAMPLE.read_text().splitlines(keepends=True)
+def test_truncated_by_whole_points(rc_sample, tmp_path):
+    lines = rc_sample.read_text().splitlines(keepends=True)
     path = _copy(tmp_path, "".join(lines[:-5]))   # last point dropped
     with pytest.raises(RawFileError, match="3 points.*truncated"):
         read_raw(path)
 
 
-def test_truncated_inside_a_point(tmp_path):
-    lines = SAMPLE.read_text().splitlines(keepends=True)
+def test_truncated_inside_a_point(rc_sample, tmp_path):
+    lines = rc_sample.read_text().splitlines(keepends=True)
     path = _copy(tmp_path, "".join(lines[:-2]))   # last value dropped
     with pytest.raises(RawFileError, match="truncated"):
         read_raw(path)
 
 
-def test_truncated_mid_line(tmp_path):
-    text = SAMPLE.read_text().rstrip("\n")
+def test_truncated_mid_line(rc_sample, tmp_path):
+    text = rc_sample.read_text().rstrip("\n")
     path = _copy(tmp_path, text[:-4])   # last number cut short
     with pytest.raises(RawFileError, match="middle of a line"):
         read_raw(path)
 
 
-def test_truncated_in_header(tmp_path):
-    text = SAMPLE.read_text()
+def test_truncated_in_header(rc_sample, tmp_path):
+    text = rc_sample.read_text()
     path = _copy(tmp_path, text[:text.index("Variables:") + 40])
     with pytest.raises(RawFileError):
         read_raw(path)
@@ -83,41 +94,40 @@ def test_empty_file(tmp_path):
         read_raw(_copy(tmp_path, ""))
 
 
-def test_more_points_than_the_header(tmp_path):
-    text = SAMPLE.read_text().replace("No. Points: 4", "No. Points: 3")
+def test_more_points_than_the_header(rc_sample, tmp_path):
+    text = rc_sample.read_text().replace("No. Points: 4", "No. Points: 3")
     with pytest.raises(RawFileError, match="No. Points: 3"):
         read_raw(_copy(tmp_path, text))
 
 
-def test_variable_count_mismatch(tmp_path):
-    text = SAMPLE.read_text().replace("No. Variables: 4", "No. Variables: 5")
+def test_variable_count_mismatch(rc_sample, tmp_path):
+    text = rc_sample.read_text().replace("No. Variables: 4", "No. Variables: 5")
     with pytest.raises(RawFileError, match="No. Variables: 5"):
         read_raw(_copy(tmp_path, text))
 
 
-def test_garbled_value(tmp_path):
-    text = SAMPLE.read_text().replace("7.169568003248978e-01",
-                                      "7.16956800x248978e-01")
+def test_garbled_value(rc_sample, tmp_path):
+    text = _edit_value_line(rc_sample.read_text(), 2, "v(out)",
+                            lambda line: line.replace(".", "x", 1))
     with pytest.raises(RawFileError, match="v\\(out\\)' point 2"):
         read_raw(_copy(tmp_path, text))
 
 
-def test_garbled_complex_value(tmp_path):
-    text = SAMPLE.read_text().replace(
-        "7.169568003248978e-01,-4.504772433683886e-01",
-        "7.169568003248978e-01 -4.504772433683886e-01")
+def test_garbled_complex_value(rc_sample, tmp_path):
+    text = _edit_value_line(rc_sample.read_text(), 2, "v(out)",
+                            lambda line: line.replace(",", " "))
     with pytest.raises(RawFileError):
         read_raw(_copy(tmp_path, text))
 
 
-def test_misnumbered_point(tmp_path):
-    text = SAMPLE.read_text().replace("\n 2\t", "\n 7\t")
+def test_misnumbered_point(rc_sample, tmp_path):
+    text = rc_sample.read_text().replace("\n 2\t", "\n 7\t")
     with pytest.raises(RawFileError, match="point 2 is numbered 7"):
         read_raw(_copy(tmp_path, text))
 
 
-def test_binary_file_refused(tmp_path):
-    text = SAMPLE.read_text()
+def test_binary_file_refused(rc_sample, tmp_path):
+    text = rc_sample.read_text()
     head = text[:text.index("Values:")]
     path = tmp_path / "binary.raw"
     path.write_bytes(head.encode() + b"Binary:\n" + bytes(range(256)))
@@ -125,8 +135,8 @@ def test_binary_file_refused(tmp_path):
         read_raw(path)
 
 
-def test_first_plot_of_a_multi_plot_file(tmp_path):
-    text = SAMPLE.read_text()
+def test_first_plot_of_a_multi_plot_file(rc_sample, tmp_path):
+    text = rc_sample.read_text()
     second = text.replace("No. Points: 4", "No. Points: 1")
     second = second[:second.index("\n 1\t") + 1]
     data = read_raw(_copy(tmp_path, text + second))
