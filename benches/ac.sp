@@ -1,9 +1,5 @@
 * ac: gain, match and 5.8 GHz rejection in both ranges, sampler load at RFOUT
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice

@@ -1,9 +1,5 @@
 * large: RANGE edges from a charged shunt node, then large tones in both ranges
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice
@@ -15,7 +11,9 @@ XLNA rfin rfout vdd_pin 0 range lna
 XLOAD rfout 0 sampler_load
 
 * A supply ramp can leave the MIM/switch node near 0.9 VDD while RANGE is high.
-.ic v(xlna.xcore.xgain.shunt_top)={0.9*vdd}
+* The node is named as in the extracted core, where the gain stage's net
+* shunt_top becomes xgain_shunt_top.
+.ic v(xlna.xcore.xgain_shunt_top)={0.9*vdd}
 
 * RANGE: 1 to 0 at 2 ns, back to 1 at 40 ns, 1 to 0 at 180 ns
 VRANGE range_drive 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 40n 0 40.1n {vdd} 180n {vdd} 180.1n 0)
@@ -27,8 +25,8 @@ RSRC src rfin 50
 
 .control
 set filetype=ascii
-save v(rfout) v(xlna.vb1) i(l.xlna.xcoils.l1)
+save v(rfout) v(xlna.vb1) i(l.xlna.xcoils.l1) v(xlna.c1) v(xlna.b1) v(rfin)
 tran 2p 285n 0 2p
-write large.raw v(rfout) v(xlna.vb1) i(l.xlna.xcoils.l1)
+write large.raw v(rfout) v(xlna.vb1) i(l.xlna.xcoils.l1) v(xlna.c1) v(xlna.b1) v(rfin)
 .endc
 .end

@@ -1,9 +1,5 @@
 * noise: IEEE noise figure in the high range, sampler load at RFOUT
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice

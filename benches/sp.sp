@@ -1,9 +1,5 @@
-* sp: S-parameters and mu with 50 ohm ports at RFIN and RFOUT, both ranges
+* sp: S-parameters and mu with 50 ohm ports at RFIN and RFOUT, both ranges, 1 MHz to 100 GHz
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice
@@ -26,10 +22,10 @@ set filetype=ascii
 op
 let idd_ma = -i(v.xsup.vsupply)*1e3
 echo "idd_sp_ma = $&idd_ma"
-sp lin 391 0.5e9 20e9
+sp dec 100 1e6 100e9
 write sp_hi.raw frequency S_1_1 S_1_2 S_2_1 S_2_2
 alter VRANGE dc=0
-sp lin 391 0.5e9 20e9
+sp dec 100 1e6 100e9
 write sp_lo.raw frequency S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .end

@@ -1,9 +1,5 @@
 * startup: supply ramped from 0 V in 100 us with every node at 0 V, no RF
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice

@@ -1,9 +1,5 @@
 * tran: whole LNA in transient, 7.875 GHz tone at -40 dBm, RANGE stepped 1 to 0 at 20 ns
 
-.include circuit/ptat_ref.spice
-.include circuit/bias_mirror.spice
-.include circuit/gain_stage.spice
-.include circuit/buffer.spice
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice

@@ -2,19 +2,23 @@
 
 .subckt buffer VDD GND C1 RFOUT VBT
 
-* follower, Nx = 4 keeps fT high at 1.5 mA with a small base load on the tank
-XQF VDD C1 RFOUT GND npn13G2 Nx=4
+* follower, four Nx = 1 units, Nx = 4 in all keeps fT high at 1.3 mA with a
+* small base load on the tank
+* Units rather than one Nx = 4 device, and no Nx = 2 or 4 anywhere: the
+* extraction regroups parallel HBT units by the Nx values of the schematic,
+* and an Nx = 4 here merged the mirror's four reference units into one.
+XQFa VDD C1 RFOUT GND npn13G2 Nx=1
+XQFb VDD C1 RFOUT GND npn13G2 Nx=1
+XQFc VDD C1 RFOUT GND npn13G2 Nx=1
+XQFd VDD C1 RFOUT GND npn13G2 Nx=1
 
-* tail sink, 46 units of the reference HBT's area for 1.5 mA
-XTAIL1 RFOUT VBT tail_emit GND npn13G2 Nx=10
-XTAIL2 RFOUT VBT tail_emit GND npn13G2 Nx=10
-XTAIL3 RFOUT VBT tail_emit GND npn13G2 Nx=10
-XTAIL4 RFOUT VBT tail_emit GND npn13G2 Nx=10
-XTAIL5 RFOUT VBT tail_emit GND npn13G2 Nx=6
-* 59.4 ohm / 46, the reference's degeneration scaled by area
-XRTAIL tail_emit GND GND rppd w=150u l=0.5u
-
-* estimated wire loads
-CW_OUT RFOUT GND 10f
+* tail sink, 45 reference areas, 1.34 mA at tt, bases on VB1 through an RC
+XTAIL1 RFOUT VBT tail_emit GND npn13G2 Nx=9
+XTAIL2 RFOUT VBT tail_emit GND npn13G2 Nx=9
+XTAIL3 RFOUT VBT tail_emit GND npn13G2 Nx=9
+XTAIL4 RFOUT VBT tail_emit GND npn13G2 Nx=9
+XTAIL5 RFOUT VBT tail_emit GND npn13G2 Nx=9
+* 1.36 ohm, Q1's emitter drop at 45 times the unit current
+XRTAIL tail_emit GND GND rppd w=147u l=0.5u
 
 .ends buffer

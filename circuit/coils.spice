@@ -9,8 +9,10 @@ L1 RFIN l1_loss 1.5n
 R1 l1_loss GND 7.42
 
 * secondary, dot at VB1 so that B1 swings against RFIN
-L2 VB1 l2_loss 3.0n
-R2 l2_loss B1 14.84
+* 2.5 nH, n = 1.29: the base network's resonance above the band adds boost,
+* and with 3 nH the drawn core's input sat near 28 ohm
+L2 VB1 l2_loss 2.5n
+R2 l2_loss B1 12.37
 
 K12 L1 L2 0.7
 

@@ -1,18 +1,48 @@
 * Common-base input stage with transformer gm-boost, LC tank and range shunt
 
-.subckt gain_stage VDD GND RANGE E1 B1 C1
+.subckt gain_stage VDD GND RANGE E1 B1 C1 IREF VB1
 
-* input device
-* Nx = 8 halves rb against Nx = 4 and runs at the 8:1 mirror density
-XQ1 C1 B1 E1 GND npn13G2 Nx=8
+* input device, eight Nx = 1 units
+* Eight instances average the kit's per-instance area error (3.5 % sigma);
+* together they have Nx = 8's rb and capacitances.
+XQ1a C1 B1 E1 GND npn13G2 Nx=1
+XQ1b C1 B1 E1 GND npn13G2 Nx=1
+XQ1c C1 B1 E1 GND npn13G2 Nx=1
+XQ1d C1 B1 E1 GND npn13G2 Nx=1
+XQ1e C1 B1 E1 GND npn13G2 Nx=1
+XQ1f C1 B1 E1 GND npn13G2 Nx=1
+XQ1g C1 B1 E1 GND npn13G2 Nx=1
+XQ1h C1 B1 E1 GND npn13G2 Nx=1
 
-* input tuning, resonates L1 with Q1 emitter capacitance at 7.875 GHz
+* mirror reference, four units drawn among Q1's eight
+* The bias mirror's helper holds their collector on IREF. Four units against
+* eight give about 6 % sigma of current ratio, where one unit against one
+* Nx = 8 instance gave 14 %.
+* Self-heating is off on these four: with it on, ngspice's operating point
+* at slow_cold fails on their thermal nodes, and they warm by only 0.3 K.
+XQRa IREF VB1 ref_emit GND npn13G2 Nx=1
+XQRb IREF VB1 ref_emit GND npn13G2 Nx=1
+XQRc IREF VB1 ref_emit GND npn13G2 Nx=1
+XQRd IREF VB1 ref_emit GND npn13G2 Nx=1
+* 14.8 ohm, 2 x L1's 7.42 ohm, so the reference sees Q1's emitter drop
+XRER ref_emit GND GND rppd w=16u l=0.64u
+
+* base damping
+* L2's leakage inductance in Q1's base turns into negative resistance at the
+* emitter above the band (Zin -196 + j108 ohm at 31.6 GHz). 30 fF makes the
+* base capacitive there, and 100 ohm damps its resonance with the leakage.
+* 20 fF left |S11| at 0.92 near 24 GHz at fast_hot; 30 fF keeps it under
+* 0.8. In band the network adds a little boost and about 0.03 dB of NF.
+XRDMP B1 damp_mid GND rppd w=2u l=0.5u
+XCDMP damp_mid GND cap_cmim w=4.47u l=4.47u
+
+* input tuning, 75 fF, resonates L1 with Q1 emitter capacitance at 7.875 GHz
 XCIN E1 GND cap_cmim w=7u l=7u
 
-* tank capacitor, makes up L3 = 2 nH to about 200 fF with the parasitics
-XCT C1 VDD cap_cmim w=9u l=9u
+* tank capacitor, 123 fF, makes up L3 = 2 nH to about 200 fF with the parasitics
+XCT C1 VDD cap_cmim w=7.6u l=7.6u
 
-* de-Q, sets high-range Rp near 450 ohm with the coil's 990 ohm
+* de-Q, 635 ohm with the coil's 990 ohm gives a high-range Rp near 390 ohm
 XRDQ C1 VDD GND rppd w=1u l=2.2u
 
 * range inverter, drives the switch gate from the rails
@@ -22,16 +52,11 @@ XINVN gate RANGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * low-range shunt: C1, coupling MIM, switch, rppd, GND
 * 1 pF keeps the branch resistive at 7.875 GHz (20 ohm against 200)
 XCSH C1 shunt_top cap_cmim w=25.8u l=25.8u
-* 60u gives about 50 ohm on at 1.35 V, small against the rppd
+* 50 ohm on at tt, 90 ohm at ss, 105 C and 1.35 V
 XSW shunt_top gate shunt_bot GND sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-* 140 ohm sets the low-range Rp about a third of the high range
-XRSH shunt_bot GND GND rppd w=2u l=1.0u
-* holds the MIM/drain node at GND through a supply ramp
+* 138 ohm centres the step over the corners and crossings
+XRSH shunt_bot GND GND rppd w=2u l=0.8u
+* 19.4 kohm holds the MIM/drain node at GND through a supply ramp
 XRHOLD shunt_top GND GND rppd w=0.5u l=38u
-
-* estimated wire loads
-CW_C1 C1 GND 10f
-CW_E1 E1 GND 5f
-CW_SH shunt_top GND 5f
 
 .ends gain_stage

@@ -10,11 +10,15 @@
 * weak inversion.
 XP2 gate gate VDD VDD sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ W/L 100 keeps VSG below 0.9 V at ss -40 C
 XP1 base gate VDD VDD sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ matches XP2
-XP3 IREF gate VDD VDD sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 1:1 output, L 2u for about 4 Mohm out
+XP3 IREF gate VDD VDD sg13_hv_pmos w=800u l=2u ng=80 as=164p ad=152p ps=912.8u pd=830.4u $ 4 x 32.5 uA for the four reference units, L 2u for about 1 Mohm out
 
-* delta-VBE core
-XQ1 base base GND GND npn13G2 Nx=1 $ unit emitter
-XQ2a gate base emit GND npn13G2 Nx=1 $ eight units, 8:1 area sets VT ln 8
+* delta-VBE core, 2 : 16 unit instances
+* The kit draws one area error per instance, so the ratio is built from units:
+* 2 against 16 gives 7.5 % sigma of area ratio and 3.6 % of IREF, where 1 : 8
+* gave 5.1 %.
+XQ1a base base GND GND npn13G2 Nx=1 $ unit side
+XQ1b base base GND GND npn13G2 Nx=1
+XQ2a gate base emit GND npn13G2 Nx=1 $ eight times the unit side, VT ln 8
 XQ2b gate base emit GND npn13G2 Nx=1
 XQ2c gate base emit GND npn13G2 Nx=1
 XQ2d gate base emit GND npn13G2 Nx=1
@@ -22,7 +26,15 @@ XQ2e gate base emit GND npn13G2 Nx=1
 XQ2f gate base emit GND npn13G2 Nx=1
 XQ2g gate base emit GND npn13G2 Nx=1
 XQ2h gate base emit GND npn13G2 Nx=1
-XR1 emit GND GND rppd w=2u l=13u $ about 1.7 kohm sets 32.5 uA at 27 C
+XQ2i gate base emit GND npn13G2 Nx=1
+XQ2j gate base emit GND npn13G2 Nx=1
+XQ2k gate base emit GND npn13G2 Nx=1
+XQ2l gate base emit GND npn13G2 Nx=1
+XQ2m gate base emit GND npn13G2 Nx=1
+XQ2n gate base emit GND npn13G2 Nx=1
+XQ2o gate base emit GND npn13G2 Nx=1
+XQ2p gate base emit GND npn13G2 Nx=1
+XR1 emit GND GND rppd w=2u l=14u $ 1.84 kohm sets 29 uA a branch at 27 C
 
 * start-up
 * While the core is off, base is low and XS3 pulls kick up, so XS1 pulls the
@@ -31,11 +43,5 @@ XR1 emit GND GND rppd w=2u l=13u $ about 1.7 kohm sets 32.5 uA at 27 C
 XS3 kick GND VDD VDD sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, about 1 uA standing
 XS2 kick base GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks the pull-up at a low VBE on slow NMOS (ss 105 C)
 XS1 gate kick GND GND sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, limits the kick current
-
-* estimated wire load, block not drawn yet
-Cw_gate gate GND 10f
-Cw_base base GND 5f
-Cw_emit emit GND 3f
-Cw_kick kick GND 2f
 
 .ends ptat_ref

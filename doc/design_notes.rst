@@ -75,13 +75,83 @@ The measurement first refused a loop whose gain at the sweep's start had a phase
 because it tested the real part of T for positive feedback. A dominant pole below the sweep leaves T
 just past -90 degrees. The check now refuses a start phase beyond 135 degrees either way.
 
-Open: the input mirror's mismatch
----------------------------------
+The input mirror's mismatch
+---------------------------
 
 The kit's mismatch model gives every npn13G2 instance a 10 % sigma of area, whatever its Nx. Q1
-(Nx = 8) against the single reference HBT (Nx = 1) then has a current ratio with about 14 % sigma. In
-the 10 fixed-seed samples of ``signoff sim signoff/lna.toml ac --corner tt`` the high-range gain runs
-from 15.8 to 21.0 dB and the high-range S11 from -19.2 to -8.2 dB, while the gain step stays within
-9.7 to 10.7 dB. Only the step is a mismatch row, and it is met. Building Q1 and the reference from
-several unit instances each is the likely fix, for the corners and mismatch stage. It stands in
-``signoff/pending`` until then.
+(one Nx = 8 instance) against the single reference HBT (Nx = 1) had a current ratio with about 14 %
+sigma, and the PTAT core's 1 : 8 pair added about 5 % through IREF. In 10 fixed-seed samples of
+``signoff sim signoff/lna.toml ac --corner tt`` the high-range gain ran from 15.8 to 21.0 dB and the
+high-range S11 reached -8.2 dB; at fast_hot and 1.35 V it reached -7.5 dB.
+
+Q1 is now eight Nx = 1 instances and the reference four, drawn in one common-centroid array, so the
+ratio's sigma is 0.1 x sqrt(1/8 + 1/4) = 6.1 %. The PTAT core is 2 : 16 units (3.6 % of IREF). The
+reference runs at Q1's current density, so IREF is four units' current (about 120 uA) from a PTAT
+output PMOS four times the mirror's width. Two reference units (8.7 % in all) were tried first: one
+sample in ten still reached -7.9 dB of S11 at tt. With four units the same runs give a high-range gain
+of 15.9 to 18.4 dB (2.5 dB of spread) and S11 of -9.2 dB or better at tt, -9.9 dB at slow_cold and
+-9.5 dB at fast_hot (schematic, before the layout; rows s11_high_mismatch and gain_high_mismatch).
+The reference units moved from the bias mirror's schematic into the gain stage's, so the matched
+devices sit in one block and one array.
+
+Helper loop with four reference units
+-------------------------------------
+
+Four reference units give the helper loop four times the transconductance. Above the Miller zero the
+loop gain has a shelf whose level follows the nulling resistor, and with 3 pF and 9.3 kohm the shelf
+crossed 0 dB at 90 MHz with 46 degrees left at slow_cold. Doubling the Miller MIM alone did not move
+the crossing. We lowered the nulling rppd to 4.2 kohm and gave the helper NMOS four times the width
+and twice the current (22 kohm load), so its 1/gm stays below the nulling resistor at fast_hot; with
+a 3.1 kohm nulling resistor the zero moved into the right half plane there (51 degrees) and at
+2.1 kohm the loop was unstable. The loop bench reads 90, 84 and 87 degrees (tt, slow_cold, fast_hot,
+schematic).
+
+The bench's DC loop gain, taken as the slope of a DC sweep of the probe, read negative once the gain
+reached about 80 dB, because the slope (1e-4) fell below ngspice's default tolerances. The DC sweep now
+runs with reltol 1e-7, which leaves the AC runs as they were.
+
+Operating point at slow_cold with four reference units
+------------------------------------------------------
+
+With the 800 um output PMOS, ngspice's operating point at slow_cold failed in gmin and source stepping
+on the reference units' thermal nodes. Turning self-heating off on the four units cured it but moved
+Q1's current by 11 %, far more than the 0.3 K that they warm by, so that was not kept. The
+recompensated helper (above) converges at every corner and crossing with self-heating on.
+
+Input unstable above the band
+-----------------------------
+
+The sp bench swept to 200 GHz showed |S11| above 1 from 25 to 45 GHz in both ranges at every corner
+(mu -2.1 near 27 GHz at tt), and a 20 ps kick behind 1 or 2 nH of bond wire grew into an oscillation
+near 36 GHz. The cause is L2's leakage inductance (about 1.5 nH) in Q1's base: a common-base device
+turns a base impedance Zb into Zb/(1 + beta(jw)) at its emitter, and with beta(jw) = wT/(jw) an
+inductive base gives -w^2 Lb/wT, about -200 ohm at 30 GHz.
+
+A 100 ohm rppd in series with a MIM from B1 to GND makes the base capacitive above the leakage's
+resonance, which gives positive resistance at the emitter, and damps that resonance. An ideal 50 ohm
+with 100 fF cured it too but cost 0.7 dB of NF and took S11 to -7.8 dB, because 100 fF resonates with
+the leakage close to the band. With 20 fF the NF did not move, but the review of the change found
+|S11| at 0.99 near 24 GHz in the low range at a fast, cold crossing in its own rebuild (0.92 here), so
+little wiring inductance in the base would turn it negative. 30 fF keeps |S11| at 0.79 or less from
+15 to 45 GHz at the three corners and over mismatch, for 0.03 dB of NF. Rows mu_high_wide,
+mu_low_wide (0.5 to 100 GHz), mu_high_below_band, mu_low_below_band (1 MHz to 0.5 GHz), s11_hf_high,
+s11_hf_low and s11_hf_low_mismatch (15 to 45 GHz) and the kick rows hold it.
+
+Input match centred lower in current
+------------------------------------
+
+The damping network adds boost near the top of the band, and Rin fell to 28 ohm at 8.375 GHz at
+fast_hot with Q1 at about 260 uA, so a mismatch sample with more current took S11 to -9.8 dB. The PTAT
+resistor rose from 1.71 to 1.84 kohm, and Q1 runs near 245 uA at tt. The NF rose from 3.56 to 3.71 dB
+at tt; taking the current down to 180 uA gave S11 of -18 dB but 4.0 dB of NF, which spends the
+stretch limit.
+
+Gain step at the crossings
+--------------------------
+
+The step is the difference of a high-Q and a low-Q response at 7.875 GHz, so it follows the tank's
+tuning: where the tank sits above the band (bcs passives, fast_hot) the high range loses gain and
+the step falls, where it sits low the step rises. On the schematic the step ran from 8.2 dB (ff, 105 C,
+1.35 V, over mismatch) to 11.4 dB (tt with wcs passives). The switch's on resistance adds to the
+spread at ss, 105 C and 1.35 V (90 ohm against 50 ohm at tt). The shunt rppd is 138 ohm, which
+centres the step near 10.2 dB at tt. The tank is tuned again on the extracted core.

@@ -15,11 +15,15 @@ import numpy as np
 from . import post, rf
 from .raw import RawFileError, read_raw
 
-SUBCKT = "bias_mirror"
-DEVICE = "xmp"
-GATE_NET = "helper_drain"
 PROBE_NET = "loop_x"
-PATH = "xlna.xcore.xmir"
+
+# Where the helper PMOS's gate is broken: in the schematic it is XMP inside
+# bias_mirror; in the extracted core, a flat lna_core, it is every finger of
+# sg13_hv_pmos whose gate is the mirror's helper_drain net.
+SCHEMATIC = ("bias_mirror", "helper_drain", "xlna.xcore.xmir")
+EXTRACTED = ("lna_core", "xmir_helper_drain", "xlna.xcore")
+HELPER_DEVICE = "xmp"
+HELPER_MODEL = "sg13_hv_pmos"
 
 # ngspice's AC self-heating term of the npn13G2 has the wrong sign; below
 # about 10 kHz it turns the reference HBT's output conductance negative, so
@@ -30,7 +34,7 @@ F_STOP = 1e10
 DECK = """* loop: helper loop gain by Tian's double injection
 .include {header}
 .include {netlist}
-.include {root}/circuit/lna_core.spice
+{core}
 .include {root}/circuit/coils.spice
 .include {root}/circuit/lna.spice
 .include {root}/benches/sampler_load.spice
@@ -45,6 +49,7 @@ VRANGE range 0 {{vdd}}
 .control
 set filetype=ascii
 op
+option reltol=1e-7 abstol=1e-15 vntol=1e-10
 dc v.{path}.vprobe -1m 1m 1m
 let dc_slope = (v({path}.{probe})[2] - v({path}.{probe})[0]) / 2m
 let dc_gain = (1 - dc_slope) / dc_slope
@@ -68,33 +73,55 @@ class LoopBenchError(Exception):
     """The probed netlist or the run is not as expected."""
 
 
+def _is_helper(words, extracted, gate_net):
+    if extracted:
+        return (len(words) >= 6 and words[5].lower() == HELPER_MODEL
+                and words[2].lower() == gate_net)
+    return words[0].lower() == HELPER_DEVICE
+
+
 def probe_netlist(text):
-    """Insert the probe at XMP's gate inside bias_mirror."""
-    lines = text.splitlines()
+    """Insert the probe at the helper PMOS's gate; returns (text, path)."""
+    extracted = not re.search(rf"^\.subckt\s+{SCHEMATIC[0]}\b", text,
+                              re.M | re.I)
+    subckt, gate_net, path = EXTRACTED if extracted else SCHEMATIC
     inside = False
-    done = False
+    done = 0
     out = []
-    for line in lines:
+    for line in text.splitlines():
         words = line.split()
         head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == SUBCKT:
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
             inside = True
         elif head == ".ends" and inside:
             if not done:
-                raise LoopBenchError(f"no {DEVICE} in subcircuit {SUBCKT}")
-            out.append(f"Vprobe {PROBE_NET} {GATE_NET} dc 0 ac 1")
+                raise LoopBenchError(f"no helper PMOS in subcircuit {subckt}")
+            out.append(f"Vprobe {PROBE_NET} {gate_net} dc 0 ac 1")
             out.append(f"Iinj 0 {PROBE_NET} dc 0 ac 0")
             inside = False
-        elif inside and head == DEVICE:
-            if len(words) < 5 or words[2].lower() != GATE_NET:
-                raise LoopBenchError(f"{DEVICE} gate is not {GATE_NET}: {line}")
+        elif inside and _is_helper(words, extracted, gate_net):
+            if len(words) < 5 or words[2].lower() != gate_net:
+                raise LoopBenchError(f"helper PMOS gate is not {gate_net}: {line}")
             words[2] = PROBE_NET
             line = " ".join(words)
-            done = True
+            done += 1
         out.append(line)
     if not done:
-        raise LoopBenchError(f"no subcircuit {SUBCKT} in the netlist")
-    return "\n".join(out) + "\n"
+        raise LoopBenchError(f"no subcircuit {subckt} in the netlist")
+    return "\n".join(out) + "\n", path
+
+
+def core_text(netlist_text, root):
+    """lna_core's subcircuit for the deck, unless the netlist holds it (drawn).
+
+    circuit/lna_core.spice includes the four blocks, which the netlist
+    already holds, so its .include lines are left out.
+    """
+    if re.search(r"^\.subckt\s+lna_core\b", netlist_text, re.M | re.I):
+        return ""
+    text = (root / "circuit" / "lna_core.spice").read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lower().startswith(".include"))
 
 
 def main():
@@ -108,11 +135,14 @@ def main():
     root = Path.cwd()
 
     try:
+        text = netlist.read_text()
         probed = folder / "cells_probed.spice"
-        probed.write_text(probe_netlist(netlist.read_text()))
+        probed_text, path = probe_netlist(text)
+        probed.write_text(probed_text)
         deck = folder / "loop.sp"
         deck.write_text(DECK.format(
-            header=header, netlist=probed, root=root, path=PATH,
+            header=header, netlist=probed, root=root, path=path,
+            core=core_text(text, root),
             probe=PROBE_NET, f_start=F_START, f_stop=F_STOP,
             file_v=post.LOOP_FILE_V, file_i=post.LOOP_FILE_I))
     except (OSError, LoopBenchError) as err:

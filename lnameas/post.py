@@ -39,6 +39,9 @@ SP_FILE_LO = "sp_lo.raw"
 SP_FREQ = "frequency"
 SP_S11, SP_S12, SP_S21, SP_S22 = "s_1_1", "s_1_2", "s_2_1", "s_2_2"
 SP_BAND = (0.5e9, 20e9)       # Hz, band of the mu figures
+SP_BAND_WIDE = (0.5e9, 100e9)  # Hz, where the devices still have gain
+SP_BAND_LOW = (1e6, 0.5e9)     # Hz, below the band down to the bias loop
+SP_BAND_HF = (15e9, 45e9)      # Hz, where Q1's base network nears resonance
 
 # tran: one run, high range until TRAN_T_SWITCH, low range after it.
 TRAN_FILE = "tran.raw"
@@ -59,6 +62,14 @@ STARTUP_IC_SIGN = 1.0
 STARTUP_MEAN_WINDOW = 1e-6    # s, last part of the run for the means
 STARTUP_PP_WINDOW = 10e-6     # s, last part of the run for ic_pp_ua
 
+# kick: three runs, 0.5, 1 and 2 nH of bond wire; kick at KICK_T.
+KICK_FILES = (("05", "kick_05.raw"), ("1", "kick_1.raw"), ("2", "kick_2.raw"))
+KICK_TIME = "time"
+KICK_OUT = "v(rfout)"
+KICK_T = 1e-9                 # s
+KICK_EARLY = (KICK_T + 0.1e-9, KICK_T + 1.1e-9)   # s, first ringing
+KICK_LATE = (KICK_T + 9e-9, KICK_T + 10e-9)       # s, 10 ns after the kick
+
 # loop: Tian's two runs, probe 'Vprobe x y' and 'Iinj 0 x'.
 LOOP_FILE_V = "loop_v.raw"    # voltage injection: Vprobe AC 1, Iinj AC 0
 LOOP_FILE_I = "loop_i.raw"    # current injection: Vprobe AC 0, Iinj AC 1
@@ -73,6 +84,7 @@ LARGE_TIME = "time"
 LARGE_OUT = "v(rfout)"
 LARGE_VB1 = "v(xlna.vb1)"
 LARGE_IC = STARTUP_IC
+LARGE_Q1 = ("v(xlna.c1)", "v(xlna.b1)", "v(rfin)")   # Q1 collector, base, emitter
 LARGE_EDGES = (("settle_fall_ns", 2e-9, (35e-9, 40e-9)),
                ("settle_rise_ns", 40e-9, (75e-9, 80e-9)))
 LARGE_SETTLE_V = 2e-3         # V, band around the settled RFOUT
@@ -148,11 +160,16 @@ def bench_sp():
         freq, s11, s12, s21, s22 = load(
             file_name, SP_FREQ, SP_S11, SP_S12, SP_S21, SP_S22)
         mu = rf.mu(s11, s12, s21, s22)
-        _, mu_band = rf.band(freq, mu, *SP_BAND)
-        figures.append((f"mu_{tag}_min", rf.worst(mu_band, "min")))
+        for suffix, limits in (("", SP_BAND), ("_wide", SP_BAND_WIDE),
+                               ("_low", SP_BAND_LOW)):
+            _, mu_band = rf.band(freq, mu, *limits)
+            figures.append((f"mu_{tag}{suffix}_min",
+                            rf.worst(mu_band, "min")))
+        _, s11_hf = rf.band(freq, np.abs(s11), *SP_BAND_HF)
+        figures.append((f"s11_{tag}_hf_max", rf.worst(s11_hf, "max")))
         figures.append((f"s21_{tag}_db",
                         float(rf.gain_db(rf.at(freq, s21, F0), 1.0))))
-    return [figures[0], figures[2], figures[1], figures[3]]
+    return figures
 
 
 def bench_tran():
@@ -181,8 +198,8 @@ def bench_startup():
 
 
 def bench_large():
-    t, out, vb1, ic = load(LARGE_FILE, LARGE_TIME, LARGE_OUT, LARGE_VB1,
-                           LARGE_IC)
+    t, out, vb1, ic, collector, base, emitter = load(
+        LARGE_FILE, LARGE_TIME, LARGE_OUT, LARGE_VB1, LARGE_IC, *LARGE_Q1)
     figures = []
     for name, t_edge, (t_start, t_stop) in LARGE_EDGES:
         final = rf.mean(t, out, t_start, t_stop)
@@ -202,6 +219,22 @@ def bench_large():
             idle = vb1_mean
         else:
             figures.append((f"vb1_shift_{name}_mv", vb1_mean - idle))
+            inside = (t >= t_start) & (t <= t_stop)
+            figures.append((f"vce_peak_{name}_v",
+                            float(np.max((collector - emitter)[inside]))))
+            figures.append((f"vcb_peak_{name}_v",
+                            float(np.max((collector - base)[inside]))))
+    return figures
+
+
+def bench_kick():
+    figures = []
+    for tag, file_name in KICK_FILES:
+        t, out = load(file_name, KICK_TIME, KICK_OUT)
+        early = rf.peak_to_peak(t, out, *KICK_EARLY)
+        late = rf.peak_to_peak(t, out, *KICK_LATE)
+        figures.append((f"ring_{tag}_mv", early * 1e3))
+        figures.append((f"decay_{tag}_db", float(rf.gain_db(early, late))))
     return figures
 
 
@@ -225,6 +258,7 @@ BENCHES = {
     "startup": bench_startup,
     "loop": bench_loop,
     "large": bench_large,
+    "kick": bench_kick,
 }
 
 

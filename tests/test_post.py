@@ -259,3 +259,128 @@ def test_loop_missing_file_fails(tmp_path):
 
 def test_sp_missing_file_fails(tmp_path):
     assert_fails("sp", tmp_path, "sp_hi.raw: no such raw file")
+
+
+# sp: with S12 = 0 the factor mu is 1 / |S22|, so dips of |S22| set it
+
+SP_FREQ = np.logspace(6, 11, 501)
+
+
+def sp_files(folder, dips):
+    """dips: tag -> ((frequency, mu), ...); mu is 2 elsewhere."""
+    for tag, points in dips.items():
+        mu = np.full(SP_FREQ.size, 2.0)
+        for f_dip, mu_dip in points:
+            mu[np.argmin(abs(SP_FREQ - f_dip))] = mu_dip
+        zero = np.zeros(SP_FREQ.size, dtype=complex)
+        write_raw(Path(folder) / f"sp_{tag}.raw",
+                  {"frequency": SP_FREQ, post.SP_S11: zero + 0.3j,
+                   post.SP_S12: zero, post.SP_S21: zero + 4.0,
+                   post.SP_S22: np.exp(0.5j) / mu})
+
+
+@pytest.mark.parametrize("main_dip", [1.15, 1.35])
+def test_sp_figures(tmp_path, main_dip):
+    # The wide band's least mu is the main band's dip, then the one above it.
+    sp_files(tmp_path, {"hi": ((1e8, 1.05), (5e9, main_dip), (5e10, 1.25)),
+                        "lo": ((2e7, 1.6), (1e10, 1.7), (8e10, 1.4))})
+    got = figures("sp", tmp_path)
+    assert list(got) == ["mu_hi_min", "mu_hi_wide_min", "mu_hi_low_min",
+                         "s21_hi_db", "mu_lo_min", "mu_lo_wide_min",
+                         "mu_lo_low_min", "s21_lo_db"]
+    expected = {"mu_hi_min": main_dip, "mu_hi_wide_min": min(main_dip, 1.25),
+                "mu_hi_low_min": 1.05, "s21_hi_db": 20 * np.log10(4.0),
+                "mu_lo_min": 1.7, "mu_lo_wide_min": 1.4, "mu_lo_low_min": 1.6,
+                "s21_lo_db": 20 * np.log10(4.0)}
+    for name, value in expected.items():
+        assert got[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_sp_sweep_short_of_100ghz_fails(tmp_path):
+    sp_files(tmp_path, {"hi": (), "lo": ()})
+    for tag in ("hi", "lo"):
+        path = tmp_path / f"sp_{tag}.raw"
+        lines = path.read_text()
+        keep = SP_FREQ <= 50e9
+        zero = np.zeros(keep.sum(), dtype=complex)
+        write_raw(path, {"frequency": SP_FREQ[keep], post.SP_S11: zero,
+                         post.SP_S12: zero, post.SP_S21: zero + 1,
+                         post.SP_S22: zero + 0.5})
+    assert_fails("sp", tmp_path, "does not cover")
+
+
+# kick: a 10 GHz ring sampled on its peaks, step-wise envelope
+
+def kick_files(folder, late_mv):
+    t = np.arange(0, 11.5e-9 + 0.5e-12, 1e-12)
+    ring = np.sin(2 * np.pi * 10e9 * (t - post.KICK_T))
+    envelope = np.where(t < post.KICK_T + 5e-9, 10e-3, late_mv * 1e-3)
+    out = 0.9 + np.where(t > post.KICK_T, envelope * ring, 0.0)
+    for _, file_name in post.KICK_FILES:
+        write_raw(Path(folder) / file_name, {"time": t, "v(rfout)": out})
+
+
+@pytest.mark.parametrize("late_mv, decay_db", [(0.1, 40.0), (20.0, -6.0206)])
+def test_kick_figures(tmp_path, late_mv, decay_db):
+    # A ring that dies by 40 dB, and one that grows by 6 dB.
+    kick_files(tmp_path, late_mv)
+    got = figures("kick", tmp_path)
+    assert list(got) == ["ring_05_mv", "decay_05_db", "ring_1_mv",
+                         "decay_1_db", "ring_2_mv", "decay_2_db"]
+    for tag in ("05", "1", "2"):
+        assert got[f"ring_{tag}_mv"] == pytest.approx(20.0, rel=1e-6)
+        assert got[f"decay_{tag}_db"] == pytest.approx(decay_db, abs=1e-3)
+
+
+def test_kick_short_run_fails(tmp_path):
+    t = np.arange(0, 8e-9, 1e-12)
+    for _, file_name in post.KICK_FILES:
+        write_raw(tmp_path / file_name, {"time": t, "v(rfout)": 0.9 + 0 * t})
+    assert_fails("kick", tmp_path, "outside the data")
+
+
+def test_kick_missing_file_fails(tmp_path):
+    kick_files(tmp_path, 0.1)
+    (tmp_path / "kick_2.raw").unlink()
+    assert_fails("kick", tmp_path, "kick_2.raw: no such raw file")
+
+
+# large: Q1's terminal voltages under the tones
+
+def large_file(folder, vce_hi, vce_lo):
+    t = np.arange(0, 285e-9, 10e-12)
+    out = np.full(t.size, 1.0)
+    vb1 = np.full(t.size, 0.7)
+    ic = np.full(t.size, 300e-6)
+    emitter = np.zeros(t.size)
+    base = np.full(t.size, 0.7)
+    collector = np.full(t.size, 1.5)
+    hi = (t >= 150e-9) & (t <= 180e-9)
+    lo = (t >= 255e-9) & (t <= 285e-9)
+    # collector swings to the given VCE peak; base and emitter stay put
+    phase = np.sin(2 * np.pi * 1e9 * t)
+    collector[hi] += (vce_hi - 1.5) * phase[hi]
+    collector[lo] += (vce_lo - 1.5) * phase[lo]
+    write_raw(Path(folder) / post.LARGE_FILE,
+              {"time": t, post.LARGE_OUT: out, post.LARGE_VB1: vb1,
+               post.LARGE_IC: ic, post.LARGE_Q1[0]: collector,
+               post.LARGE_Q1[1]: base, post.LARGE_Q1[2]: emitter})
+
+
+@pytest.mark.parametrize("vce_hi, vce_lo", [(1.8, 1.7), (1.7, 1.8)])
+def test_large_q1_voltages(tmp_path, vce_hi, vce_lo):
+    large_file(tmp_path, vce_hi, vce_lo)
+    got = figures("large", tmp_path)
+    assert got["vce_peak_hi_v"] == pytest.approx(vce_hi, abs=1e-3)
+    assert got["vce_peak_lo_v"] == pytest.approx(vce_lo, abs=1e-3)
+    assert got["vcb_peak_hi_v"] == pytest.approx(vce_hi - 0.7, abs=1e-3)
+    assert got["vcb_peak_lo_v"] == pytest.approx(vce_lo - 0.7, abs=1e-3)
+    assert got["settle_fall_ns"] == 0 and got["settle_rise_ns"] == 0
+    assert got["ic_hi_ua"] == pytest.approx(300.0)
+
+
+def test_large_missing_collector_fails(tmp_path):
+    large_file(tmp_path, 1.8, 1.7)
+    path = tmp_path / post.LARGE_FILE
+    path.write_text(path.read_text().replace("v(xlna.c1)", "v(xlna.cx)"))
+    assert_fails("large", tmp_path, r"no vector 'v\(xlna.c1\)'")
