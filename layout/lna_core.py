@@ -1127,7 +1127,8 @@ def wire_core(canvas, pads):
         canvas.wire(layer, points, WIRE)
 
     # C1: gain stage to buffer, and down to its pin
-    c1_gain, c1_buffer = up(gain["C1"]), up(buffer["C1"])
+    c1_gain = up(gain["C1"])
+    c1_buffer = up(buffer["C1"])
     run(tm2, [c1_gain, c1_buffer])
     run(tm2, [(C1_DROP_X, c1_gain[1]), (C1_DROP_X, PIN / 2)])
     pin("C1", C1_DROP_X, 0, "south")

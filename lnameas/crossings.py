@@ -124,7 +124,8 @@ def report(results):
                 lines.append(f"mismatch, 10 samples: {item['mismatch']}")
             for row in item["rows"]:
                 lines.append(f"row {row}")
-                if " missed " in row and "(stretch)" not in row.split(":")[0]:
+                name, _, verdict = row.partition(": ")
+                if verdict.startswith("missed") and "(stretch)" not in name:
                     misses.append(f"{label}, bench {bench}: row {row}")
             lines += ["```", ""]
     lines += ["## Rows missed at a crossing", ""]

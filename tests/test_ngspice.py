@@ -111,7 +111,10 @@ def test_swapped_ports_flip_s21_and_s12(tmp_path):
         np.testing.assert_allclose(lo[name], s[1 - row, 1 - col], rtol=1e-9)
 
     got = post_figures("sp", tmp_path)
-    assert list(got) == ["mu_hi_min", "mu_lo_min", "s21_hi_db", "s21_lo_db"]
+    assert list(got) == ["mu_hi_min", "mu_hi_wide_min", "mu_hi_low_min",
+                         "s11_hi_hf_max", "s21_hi_db", "mu_lo_min",
+                         "mu_lo_wide_min", "mu_lo_low_min", "s11_lo_hf_max",
+                         "s21_lo_db"]
     # The forward gain is in s21 of the first file only.
     assert got["s21_hi_db"] == pytest.approx(20 * np.log10(abs(s[1, 0])),
                                              abs=1e-6)
@@ -121,9 +124,12 @@ def test_swapped_ports_flip_s21_and_s12(tmp_path):
     # mu looks from port 1: the swapped file gives mu of the other port.
     mu_1 = rf.mu(s[0, 0], s[0, 1], s[1, 0], s[1, 1])
     mu_2 = rf.mu(s[1, 1], s[1, 0], s[0, 1], s[0, 0])
-    assert got["mu_hi_min"] == pytest.approx(float(mu_1), rel=1e-6)
-    assert got["mu_lo_min"] == pytest.approx(float(mu_2), rel=1e-6)
+    for band in ("", "_wide", "_low"):
+        assert got[f"mu_hi{band}_min"] == pytest.approx(float(mu_1), rel=1e-6)
+        assert got[f"mu_lo{band}_min"] == pytest.approx(float(mu_2), rel=1e-6)
     assert abs(mu_1 - mu_2) > 1
+    assert got["s11_hi_hf_max"] == pytest.approx(abs(s[0, 0]), rel=1e-6)
+    assert got["s11_lo_hf_max"] == pytest.approx(abs(s[1, 1]), rel=1e-6)
 
 
 def tian_analytic(freq):

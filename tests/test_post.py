@@ -273,8 +273,13 @@ def sp_files(folder, dips):
         for f_dip, mu_dip in points:
             mu[np.argmin(abs(SP_FREQ - f_dip))] = mu_dip
         zero = np.zeros(SP_FREQ.size, dtype=complex)
+        # |S11| 0.3, with a peak of 0.8 at 30 GHz inside the 15 to 45 GHz
+        # band and a higher one of 0.95 at 10 GHz outside it
+        s11 = zero + 0.3j
+        s11[np.argmin(abs(SP_FREQ - 30e9))] = 0.8j
+        s11[np.argmin(abs(SP_FREQ - 10e9))] = 0.95j
         write_raw(Path(folder) / f"sp_{tag}.raw",
-                  {"frequency": SP_FREQ, post.SP_S11: zero + 0.3j,
+                  {"frequency": SP_FREQ, post.SP_S11: s11,
                    post.SP_S12: zero, post.SP_S21: zero + 4.0,
                    post.SP_S22: np.exp(0.5j) / mu})
 
@@ -286,12 +291,14 @@ def test_sp_figures(tmp_path, main_dip):
                         "lo": ((2e7, 1.6), (1e10, 1.7), (8e10, 1.4))})
     got = figures("sp", tmp_path)
     assert list(got) == ["mu_hi_min", "mu_hi_wide_min", "mu_hi_low_min",
-                         "s21_hi_db", "mu_lo_min", "mu_lo_wide_min",
-                         "mu_lo_low_min", "s21_lo_db"]
+                         "s11_hi_hf_max", "s21_hi_db", "mu_lo_min",
+                         "mu_lo_wide_min", "mu_lo_low_min", "s11_lo_hf_max",
+                         "s21_lo_db"]
     expected = {"mu_hi_min": main_dip, "mu_hi_wide_min": min(main_dip, 1.25),
-                "mu_hi_low_min": 1.05, "s21_hi_db": 20 * np.log10(4.0),
+                "mu_hi_low_min": 1.05, "s11_hi_hf_max": 0.8,
+                "s21_hi_db": 20 * np.log10(4.0),
                 "mu_lo_min": 1.7, "mu_lo_wide_min": 1.4, "mu_lo_low_min": 1.6,
-                "s21_lo_db": 20 * np.log10(4.0)}
+                "s11_lo_hf_max": 0.8, "s21_lo_db": 20 * np.log10(4.0)}
     for name, value in expected.items():
         assert got[name] == pytest.approx(value, rel=1e-3), name
 

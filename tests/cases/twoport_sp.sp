@@ -15,12 +15,12 @@ Rout p2 0 {rout}
 .control
 set num_threads=1
 set filetype=ascii
-sp lin 40 0.5e9 20e9
+sp dec 10 1e6 100e9
 write sp_hi.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 alterparam pa=2
 alterparam pb=1
 reset
-sp lin 40 0.5e9 20e9
+sp dec 10 1e6 100e9
 write sp_lo.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end
