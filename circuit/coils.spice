@@ -9,10 +9,10 @@ L1 RFIN l1_loss 1.5n
 R1 l1_loss GND 7.42
 
 * secondary, dot at VB1 so that B1 swings against RFIN
-* 2.5 nH, n = 1.29: the base network's resonance above the band adds boost,
+* 2.3 nH, n = 1.24: the base network's resonance above the band adds boost,
 * and with 3 nH the drawn core's input sat near 28 ohm
-L2 VB1 l2_loss 2.5n
-R2 l2_loss B1 12.37
+L2 VB1 l2_loss 2.3n
+R2 l2_loss B1 11.38
 
 K12 L1 L2 0.7
 

@@ -39,23 +39,26 @@ XCDMP damp_mid GND cap_cmim w=4.47u l=4.47u
 * input tuning, 75 fF, resonates L1 with Q1 emitter capacitance at 7.875 GHz
 XCIN E1 GND cap_cmim w=7u l=7u
 
-* tank capacitor, 123 fF, makes up L3 = 2 nH to about 200 fF with the parasitics
-XCT C1 VDD cap_cmim w=7.6u l=7.6u
+* tank capacitor, 66 fF, makes up L3 = 2 nH to about 200 fF with the drawn
+* core's parasitics and the switch's drain
+XCT C1 VDD cap_cmim w=6.6u l=6.6u
 
-* de-Q, 635 ohm with the coil's 990 ohm gives a high-range Rp near 390 ohm
-XRDQ C1 VDD GND rppd w=1u l=2.2u
+* de-Q, 970 ohm with the coil's 990 ohm gives a high-range Rp near 490 ohm;
+* a lower Rp cost 0.3 dB of NF at the hot crossings
+XRDQ C1 VDD GND rppd w=1u l=3.5u
 
 * range inverter, drives the switch gate from the rails
 XINVP gate RANGE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XINVN gate RANGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * low-range shunt: C1, coupling MIM, switch, rppd, GND
-* 1 pF keeps the branch resistive at 7.875 GHz (20 ohm against 200)
+* 1 pF keeps the branch resistive at 7.875 GHz (20 ohm against about 230)
 XCSH C1 shunt_top cap_cmim w=25.8u l=25.8u
-* 50 ohm on at tt, 90 ohm at ss, 105 C and 1.35 V
-XSW shunt_top gate shunt_bot GND sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-* 138 ohm centres the step over the corners and crossings
-XRSH shunt_bot GND GND rppd w=2u l=0.8u
+* 25 ohm on at tt, 45 ohm at ss, 105 C and 1.35 V; at 60u the 50 to 90 ohm
+* spread alone moved the step by 1 dB
+XSW shunt_top gate shunt_bot GND sg13_hv_nmos w=120u l=0.45u ng=12 as=27.9p ad=22.8p ps=160.6u pd=124.6u
+* 203 ohm centres the step over the corners and crossings
+XRSH shunt_bot GND GND rppd w=2u l=1.3u
 * 19.4 kohm holds the MIM/drain node at GND through a supply ramp
 XRHOLD shunt_top GND GND rppd w=0.5u l=38u
 

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met so far, with its cause and the fix. Figures are from the schematic at the
-typical corner unless a note names another corner. "First-cut deck" means a throwaway ngspice deck
+typical corner unless a note names another corner or the extracted core. "First-cut deck" means a throwaway ngspice deck
 around the product files, outside the project.
 
 Helper loop unstable with an rppd sink on VB1
@@ -91,6 +91,9 @@ output PMOS four times the mirror's width. Two reference units (8.7 % in all) we
 sample in ten still reached -7.9 dB of S11 at tt. With four units the same runs give a high-range gain
 of 15.9 to 18.4 dB (2.5 dB of spread) and S11 of -9.2 dB or better at tt, -9.9 dB at slow_cold and
 -9.5 dB at fast_hot (schematic, before the layout; rows s11_high_mismatch and gain_high_mismatch).
+On the final extracted core ``signoff run signoff/lna.toml`` gives a high-range gain of 17.7 to
+19.9 dB at tt (2.2 dB of spread), 16.2 to 18.2 dB at slow_cold and 18.4 to 20.7 dB at fast_hot, and
+S11 of -11.8, -12.8 and -11.0 dB or better.
 The reference units moved from the bias mirror's schematic into the gain stage's, so the matched
 devices sit in one block and one array.
 
@@ -142,16 +145,83 @@ Input match centred lower in current
 
 The damping network adds boost near the top of the band, and Rin fell to 28 ohm at 8.375 GHz at
 fast_hot with Q1 at about 260 uA, so a mismatch sample with more current took S11 to -9.8 dB. The PTAT
-resistor rose from 1.71 to 1.84 kohm, and Q1 runs near 245 uA at tt. The NF rose from 3.56 to 3.71 dB
-at tt; taking the current down to 180 uA gave S11 of -18 dB but 4.0 dB of NF, which spends the
-stretch limit.
+resistor rose from 1.71 to 1.84 kohm, and Q1 runs near 245 uA at tt (213 uA read through L1 with the
+source's 13 %). The NF rose from 3.56 to 3.71 dB at tt; taking the current down to 180 uA gave S11 of
+-18 dB but 4.0 dB of NF, which spends the stretch limit.
 
 Gain step at the crossings
 --------------------------
 
 The step is the difference of a high-Q and a low-Q response at 7.875 GHz, so it follows the tank's
-tuning: where the tank sits above the band (bcs passives, fast_hot) the high range loses gain and
-the step falls, where it sits low the step rises. On the schematic the step ran from 8.2 dB (ff, 105 C,
-1.35 V, over mismatch) to 11.4 dB (tt with wcs passives). The switch's on resistance adds to the
-spread at ss, 105 C and 1.35 V (90 ohm against 50 ohm at tt). The shunt rppd is 138 ohm, which
-centres the step near 10.2 dB at tt. The tank is tuned again on the extracted core.
+tuning: where the tank sits above the band the high range loses gain and the step falls. It also
+follows the switch's on resistance, which at 60/0.45 um ran from 50 ohm at tt to 90 ohm at ss,
+105 C and 1.35 V, where the gate sees only 1.35 V. On the first extracted core the step ran from
+8.3 dB (ss, 105 C, 1.35 V over mismatch) to 10.9 dB (ff, -40 C, 1.65 V), with the NF at 4.85 dB at
+the ss, 105 C crossing. The switch is now 120/0.45 um (25 to 45 ohm), the shunt rppd 203 ohm and
+the de-Q rppd 970 ohm (Rp near 490 ohm against 390), and the tank MIM 66 fF for the larger drain.
+On the extracted core the step then runs from 9.3 to 10.8 dB over the corners, the two hot
+crossings and mismatch, and the NF at ss, 105 C, 1.35 V is 4.64 dB (runs of
+``signoff sim signoff/crossings/lna_crossings.toml ac`` and ``noise``; every crossing is in
+doc/crossings.md).
+
+The extraction merged the reference units
+-----------------------------------------
+
+The first extraction of the drawn core gave Q1's current a sigma of 10.7 % over 10 samples at tt,
+against 5.7 % on the schematic. The extracted netlist held the four reference units as one
+npn13G2 with Nx = 4, and the PTAT core's two unit-side devices as one with Nx = 2. Magic writes a
+device for every emitter, and signoff groups the emitters that share their nets into devices whose
+width is one of the Nx values that the schematic uses; the follower (Nx = 4) and the VB1 sink
+(Nx = 2) made 4 and 2 such widths, so the units were merged and drew one mismatch sample between
+them. The follower and the sink are now four and two Nx = 1 units, and the tail five Nx = 9
+devices (45 reference areas, was 4 x 10 + 6), so no group of units has the width of another device.
+The extraction then keeps every unit a device of its own, and Q1's current sigma is 5.9 %.
+
+Input match on the extracted core
+---------------------------------
+
+With the tank tuned on the extracted core (XCT 7.6 um, 90 fF), Rin fell to 27 to 29 ohm across the
+band and S11 to -9.7 dB at fast_hot, -7.8 dB over mismatch. The Cbc feedback from a centred tank
+lowers Rin, and the 25 fF of wiring on B1 adds to the base network's boost. Taking the 30 fF damping
+MIM down to 20 fF moved Rin by only 1.5 ohm. Lowering Q1's current by 13 % (PTAT rppd 16 um) gave
+S11 of -11.5 dB at fast_hot for an NF of 3.90 dB at tt. Lowering L2 from 3.0 to 2.5 nH gave -12.4 dB
+(-9.7 dB over mismatch) for 3.75 dB, and 2.2 nH -14.6 dB for 3.85 dB (extracted core, runs of
+``signoff sim signoff/lna.toml ac`` and ``noise`` at tt and fast_hot). With the higher tank Rp of
+the step's centring (above), L2 is 2.3 nH (n = 1.24, 1 + k n = 1.87, 11.4 ohm of loss for Q = 10):
+S11 is -13.1 dB at fast_hot and -11.0 dB over mismatch, for an NF of 3.56 dB at tt.
+
+The schematic alone
+-------------------
+
+The blocks' schematics no longer carry estimated wire loads, because the drawn core is what is
+simulated and its extraction holds the real ones (about 57 fF on C1, 25 fF on B1, 24 fF on RFIN and
+46 fF on RFOUT). The tank is tuned with them, so the schematic alone peaks near 9.4 GHz and reads
+12.1 dB of gain and a 6.6 dB step at tt (``signoff sim signoff/lna.toml ac --corner tt
+--schematic``). The schematic is the view that LVS compares; its RF figures are not the design's.
+
+Q1's collector above vce_max
+----------------------------
+
+Q1's VCE is VDD less a few mV at DC and rises with the tank's swing: at fast_hot the large bench
+reads a peak VCE of 1.80 V under the -25 dBm tone of the high range and 1.76 V under the
+-15 dBm tone of the low range, and a peak VCB of 1.17 and 1.22 V (extracted core, ``signoff run
+signoff/lna.toml``). The model's
+vce_max of 1.6 V flags the open-base breakdown BVCEO. Q1's base is not open: L2's 11.4 ohm ties it
+to VB1, which the 5 pF MIM holds at RF and the helper loop at DC, with 0.14 ohm at tt and 0.20 ohm
+at fast_hot (a DC sweep of a current into VB1 on the extracted core, scratch deck outside the
+project). The base thus sees about 12 ohm at DC, so the collector's breakdown is close to BVCBO,
+which the model does not give. VCB stays below the model's vbc_max of 5.1 V by more than 3.5 V, and VBE below
+vbe_max. We waive vce_max for Q1 on these grounds. One run of the large bench at fast_hot with
+ngspice's SOA warnings on (``.option warn=1``, limits vbe_max, vbc_max and vce_max, extracted core)
+reported vce_max on Q1's eight units, 1.647 V at most, and nothing on any other device or limit.
+ngspice writes a warning at every time step, and the list stopped at its limit of 100,000 warnings at
+25 ns, so it covers the RANGE edges and not the tones; the tones' VCE and VCB are the large bench's
+own figures above.
+
+Layout notes
+------------
+
+The kit allows at most 5625 um2 in one MIM, so the 20 pF bypass is four 5 pF MIMs in the schematic
+and the layout. TopMetal2 wider than 30 um needs slits, so each bypass MIM's top plate is taken up
+to two TopMetal2 stripes. The large bench sets the shunt node's initial voltage by its extracted
+name (xgain_shunt_top), because signoff does not rename nets in an .ic line.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
 concrete cases through the plan by hand and reported only faults they could show. The first table
 keeps those findings and what became of them. Later changes to the architecture were reviewed the
 same way, by a fresh reviewer who read only the specification and the changed plan. Their findings
-are in the second and third tables, and the cases of a second review of the plan are in the last one.
+are in the tables headed by the change they reviewed. The cases of the second review of the plan and
+those of the corners and mismatch stage have tables of their own.
 
 "Covered by" names the locked row, the project's own row in ``signoff/lna.toml`` or the run that
 shows the case. Every row named there runs in ``signoff run signoff/lna.toml`` at tt, slow_cold and
@@ -28,16 +29,17 @@ Review of the plan
        A helper PMOS that can only source cuts off, VB1 floats up and Q1 runs away.
      - blocks
      - A standing sink on VB1 keeps the helper PMOS sourcing in class A. It is a diode-connected
-       npn13G2 (Nx = 2, about 70 uA at tt) instead of the plan's rppd, see change A below.
+       npn13G2 (two Nx = 1 units, about 64 uA at tt) instead of the plan's rppd, see change A below.
      - Row startup (100 to 500 uA); own rows large_vb1_high, large_vb1_low and large_q1_current at
-       fast_hot under -25 dBm and -15 dBm tones (VB1 moves by less than 0.1 mV). The helper PMOS
+       fast_hot under -25 dBm and -15 dBm tones (VB1 moves by less than 0.2 mV). The helper PMOS
        current is not printed yet.
    * - R2
      - With VB1's MIM as the dominant pole the helper loop crosses over near 0.8 GHz while the
        reference collector's pole sits near 10 MHz, so the loop oscillates at a few MHz.
      - blocks
-     - Miller capacitor (3 pF) with a 9.5 kohm nulling rppd across the helper's NMOS stage, so the
-       reference collector is the dominant pole.
+     - Miller capacitor across the helper's NMOS stage with a nulling rppd, so the reference
+       collector is the dominant pole: 3 pF and 9.5 kohm at first, 6 pF and 4.2 kohm since the
+       mirror has four reference units (design notes).
      - Row bias_loop from the loop bench (Tian's double injection at the helper PMOS gate); startup
        prints Q1's peak-to-peak current over the last 10 us.
    * - R3
@@ -71,11 +73,12 @@ Review of the plan
        through the follower.
      - wrong figure
      - Port 2 through a 1 nF DC block in the sp bench.
-     - The sp bench prints idd_sp_ma (1.935 mA at tt), equal to the start-up bench's idd_ma.
+     - The sp bench prints idd_sp_ma (1.866 mA at tt), equal to the start-up bench's idd_ma.
    * - R8
      - L1's 7.4 ohm sits in Q1's emitter but not in the reference's, so Q1's current is 7 % low.
      - degrades
-     - The reference HBT's emitter carries 8 x 7.42 = 59.4 ohm of rppd.
+     - The reference's emitter carries the mirror ratio times L1's DC resistance: 59.4 ohm for the
+       first single unit, 14.8 ohm (2 x 7.42) for today's four units against Q1's eight.
      - Rows s11_high, s11_low and gain_high.
    * - R9
      - A large tone raises Q1's mean current and the gain first expands, so a tanh knee fitted at one
@@ -83,7 +86,7 @@ Review of the plan
      - misses p1db rows
      - The model bench will bisect for the transistors' own -1 dB level per range and corner.
      - Rows p1db_high, p1db_low and model_agreement, pending until the model is built. The large
-       bench already shows the mean current rising from 326 uA to 919 uA at fast_hot under a
+       bench already shows the mean current rising from 300 uA to 856 uA at fast_hot under a
        -15 dBm tone.
    * - R10
      - The 100 us start-up ramp is the longest run and ngspice caps its step at tstep.
@@ -122,7 +125,7 @@ Review of change A to D (diode sink, tail, bypass, loop sweep)
      - degrades
      - Tail made of npn13G2 (46 reference areas) with its bases on VB1 through an RC, so there is
        no PMOS in the tail path.
-     - Row function at slow_cold; the tail current shows in supply_current (1.935 mA at tt).
+     - Row function at slow_cold; the tail current shows in supply_current (1.866 mA at tt).
    * - C4
      - The self-heating error of ngspice's AC model does not fade by 100 kHz in a single device,
        so the stated reason for the sweep's start was wrong.
@@ -196,3 +199,122 @@ Cases from a second review of the plan
      - RANGE is driven by a voltage source and changed with alter, without reset, in the ac, sp
        and noise benches.
      - Row gain_step_mismatch (10 samples).
+
+Cases of the corners and mismatch stage
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The sp bench swept to 200 GHz showed |S11| above 1 from 25 to 45 GHz in both ranges at every
+       corner (mu -2.1 near 27 GHz at tt), and behind 0.7 to 2 nH of source inductance a 20 ps kick
+       grew into a steady oscillation near 36 GHz. L2's leakage inductance in Q1's base turns into
+       negative resistance at the emitter.
+     - blocks
+     - 100 ohm rppd and 30 fF MIM from B1 to GND (see E1 below for the 30 fF).
+     - Own rows mu_high_wide, mu_low_wide (0.5 to 100 GHz), mu_high_below_band, mu_low_below_band
+       (1 MHz to 0.5 GHz), s11_hf_high, s11_hf_low, s11_hf_low_mismatch (15 to 45 GHz) and
+       kick_bond_05, kick_bond_1, kick_bond_2 (bench kick), at the three corners; fault
+       ``base_damping_removed`` is caught by mu_high_wide.
+   * - M1
+     - The kit draws one 10 % area error per npn13G2 instance. Q1 (one Nx = 8 instance) against one
+       reference HBT had 14 % sigma of current ratio; over 10 samples the high-range gain spanned
+       5.4 dB and S11 reached -7.5 dB.
+     - misses s11 rows over mismatch
+     - Q1 is eight Nx = 1 units and the reference four, in one common-centroid array; the PTAT core
+       is 2 : 16 units. Every npn13G2 of the core is a unit or an Nx = 9 tail device, so the
+       extraction keeps each unit a device of its own (design notes).
+     - Own rows s11_high_mismatch and gain_high_mismatch (10 samples) at the three corners, beside
+       the locked gain_step_mismatch.
+   * - X1
+     - At ss, 105 C and 1.35 V the step was 8.51 dB (8.04 dB over 10 samples) and the NF 4.64 dB.
+     - degrades
+     - Switch widened to 120/0.45 um, shunt rppd 203 ohm, de-Q rppd 970 ohm and the tank re-tuned
+       on the extracted core: the step runs from 9.3 to 10.8 dB over the corners, every crossing
+       and mismatch, and the NF at this crossing is 4.64 dB (it was 4.85 dB on the first extracted
+       core). The NF's margin here stays the smallest of the design.
+     - ``make crossings``, doc/crossings.md.
+   * - V1
+     - Q1's collector sits at VDD plus the tank's swing, so its VCE passes the model's vce_max of
+       1.6 V at 1.65 V supply (1.64 V at DC, 1.76 V under a -25 dBm tone at fast_hot).
+     - degrades
+     - None in the circuit. vce_max is the open-base breakdown BVCEO. Q1's base is held by L2
+       (12.4 ohm) into VB1, which the helper PMOS and 5 pF hold at a few ohms, so the limit that
+       applies is close to the collector-base breakdown, and VCB peaks at 1.2 V against vbc_max
+       5.1 V. The waiver is stated in the design notes; the SOA run's warnings are listed there.
+     - Bench large at fast_hot prints vce_peak_hi_v, vce_peak_lo_v, vcb_peak_hi_v and
+       vcb_peak_lo_v; run once with ngspice's SOA warnings on.
+   * - W1
+     - Size comments disagreed with the kit's values (XRSH read 164 ohm against a comment of
+       140 ohm; XRDQ's 635 ohm with the coil's 990 ohm gives about 390 ohm, not 450).
+     - wrong figure
+     - Every resistor and MIM comment restated from the kit's value at tt.
+     - Reading of every block, with the kit's values from an ngspice operating point.
+
+Review of the change for the corners and mismatch stage
+-------------------------------------------------------
+
+The changed plan (base damping, matched HBTs from units, the recompensated helper, the step's
+centring and the new rows) was reviewed by a fresh reviewer who read only the specification and the
+changed plan and rebuilt the circuit from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With 20 fF of damping, |S11| reached 0.99 near 24 GHz in the low range at fast_hot in the
+       reviewer's rebuild, and 1.0 at ff, -40 C, 1.65 V, with 0.1 nH between the damping network
+       and the bases, or over mismatch; mu swings from +1.5 to -2 there because S21 is tiny.
+     - blocks
+     - Damping MIM raised to 30 fF; a row on the greatest |S11| from 15 to 45 GHz, 0.9 or less, in
+       both ranges and over mismatch.
+     - Own rows s11_hf_high, s11_hf_low, s11_hf_low_mismatch; the crossings run the sp bench.
+   * - E2
+     - The kick bench keeps the 50 ohm source in the loop, so it cannot catch a negative input
+       resistance that a nearly lossless source (such as the later high-pass filter) would expose.
+     - misses a row
+     - The |S11| margin rows of E1 catch negative input resistance whatever the source; the kick
+       rows stay as the bond-wire case of the brief.
+     - Own rows s11_hf_high, s11_hf_low, s11_hf_low_mismatch.
+   * - E3
+     - Q1's VCE is 1.64 to 1.65 V at DC at every 1.65 V corner, above vce_max, and ngspice warns
+       for all eight units.
+     - degrades
+     - Waiver from the low-impedance base (case V1 above).
+     - Case V1.
+   * - E4
+     - No mismatch row on the gain step.
+     - misses a row
+     - None needed: the locked row gain_step_mismatch holds the step over 10 samples at the three
+       corners; the changed plan did not show it.
+     - Row gain_step_mismatch.
+   * - E5
+     - The changed plan removed the estimated wire loads, so every schematic figure in it was
+       without them (the reviewer's rebuild moved the tt peak from 8.0 to 7.6 GHz with them).
+     - wrong figure
+     - The blocks are drawn: every row is now judged on the extracted core, whose parasitics replace
+       the estimates, and the tank was tuned on it.
+     - Every row of ``signoff run signoff/lna.toml``.
+   * - E6
+     - ``set rndseed`` does not fix the kit's mismatch draws in ngspice 45; ``.option seed`` does.
+     - minor
+     - None needed: signoff writes ``.option seed=N`` for each sample.
+     - Row range_repeat_mismatch.
+   * - E7
+     - The Q1 current figures of the changed plan did not agree (213 uA through L1 is 245 uA in all).
+     - minor
+     - Figures corrected in the design notes.
+     - None needed.

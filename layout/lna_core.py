@@ -765,12 +765,12 @@ GAIN_RER_W, GAIN_RER_L = 16.0, 0.64
 GAIN_RDMP_W, GAIN_RDMP_L = 2.0, 0.5
 GAIN_CDMP_SIDE = 4.47
 GAIN_CIN_SIDE = 7.0
-GAIN_CT_SIDE = 7.6
-GAIN_RDQ_W, GAIN_RDQ_L = 1.0, 2.2
+GAIN_CT_SIDE = 6.6
+GAIN_RDQ_W, GAIN_RDQ_L = 1.0, 3.5
 GAIN_INVP_W, GAIN_INVN_W, GAIN_INV_L = 2.0, 1.0, 0.45
 GAIN_CSH_SIDE = 25.8
-GAIN_SW_W, GAIN_SW_L, GAIN_SW_NG = 60.0, 0.45, 6
-GAIN_RSH_W, GAIN_RSH_L = 2.0, 0.8
+GAIN_SW_W, GAIN_SW_L, GAIN_SW_NG = 120.0, 0.45, 12
+GAIN_RSH_W, GAIN_RSH_L = 2.0, 1.3
 GAIN_RHOLD_W, GAIN_RHOLD_L = 0.5, 38.0
 
 GAIN_WIDTH, GAIN_HEIGHT = 138.0, 48.0
@@ -933,7 +933,7 @@ def draw_gain_stage(ly, cell, x0, y0):
         box("m1", x, spine_low, x + 1.0, bands[-1] + 1.0)
         for low, high in zip(bands, bands[1:]):
             place("ptap1", {"w": "0.78u", "l": _um(high - low - 1.6)}, x + 0.11, low + 1.3)
-    box("m1", 1.0, spine_low, 121.5, spine_high)
+    box("m1", 1.0, spine_low, 131.5, spine_high)
     for low, high in ((6.0, 19.0), (23.0, 81.0), (84.0, 94.0), (99.5, 106.0)):
         place("ptap1", {"w": _um(high - low), "l": "0.78u"}, low, spine_low + 0.36)
     gnd_x = 30.0
@@ -1027,7 +1027,7 @@ def draw_gain_stage(ly, cell, x0, y0):
     box("m1", drain_x, out_y, sw_x - 0.5, out_y + 0.4)
     box("tgo", sw_x - 1.2, sw_y - 1.0, strips[-1] + 0.5, sw_y + finger + 0.52)
 
-    rsh_x, rsh_y = sw_x + 6.5, spine_high + 0.5
+    rsh_x, rsh_y = strips[-1] + 1.45, spine_high + 0.5
     place("rppd", {"w": _um(GAIN_RSH_W), "l": _um(GAIN_RSH_L)}, rsh_x, rsh_y)
     box("m1", rsh_x + 0.02, spine_high - 0.5, rsh_x + GAIN_RSH_W - 0.02, rsh_y - 0.13)
     rsh_top = rsh_y + GAIN_RSH_L + 0.43
@@ -1035,7 +1035,7 @@ def draw_gain_stage(ly, cell, x0, y0):
     box("m1", rsh_x - 1.0, sw_y - 1.7, rsh_x - 0.4, rsh_top)
     box("m1", rsh_x - 1.0, rsh_top - 0.3, rsh_x + 0.5, rsh_top)
 
-    rhold_x, rhold_y = sw_x + 12.5, spine_high + 0.5
+    rhold_x, rhold_y = rsh_x + 6.0, spine_high + 0.5
     place("rppd", {"w": _um(GAIN_RHOLD_W), "l": _um(GAIN_RHOLD_L)}, rhold_x, rhold_y)
     box("m1", rhold_x + 0.02, spine_high - 0.5, rhold_x + GAIN_RHOLD_W - 0.02, rhold_y - 0.13)
     rhold_top = rhold_y + GAIN_RHOLD_L + 0.13
