@@ -219,11 +219,10 @@ def bench_large():
             idle = vb1_mean
         else:
             figures.append((f"vb1_shift_{name}_mv", vb1_mean - idle))
-            inside = (t >= t_start) & (t <= t_stop)
             figures.append((f"vce_peak_{name}_v",
-                            float(np.max((collector - emitter)[inside]))))
+                            rf.peak(t, collector - emitter, t_start, t_stop)))
             figures.append((f"vcb_peak_{name}_v",
-                            float(np.max((collector - base)[inside]))))
+                            rf.peak(t, collector - base, t_start, t_stop)))
     return figures
 
 

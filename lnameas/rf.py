@@ -8,7 +8,7 @@ __all__ = [
     "MeasurementError", "BOLTZMANN",
     "worst", "band", "at", "gain_db", "s11", "s11_db", "nf_db", "mu",
     "tian_loop_gain", "LoopMargin", "loop_margin", "phase_margin_deg",
-    "tone_amplitude", "peak_to_peak", "mean",
+    "tone_amplitude", "peak", "peak_to_peak", "mean",
 ]
 
 BOLTZMANN = 1.380649e-23  # J/K, exact in the SI
@@ -306,6 +306,13 @@ def tone_amplitude(t, v, f0, t_start, t_stop):
                              np.sin(phase)))
     coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(np.hypot(coef[1], coef[2]))
+
+
+def peak(t, v, t_start, t_stop):
+    """Greatest value of v over [t_start, t_stop] (edges interpolated)."""
+    t, v = _window(t, v, t_start, t_stop, "peak")
+    _, v_in = _clip(t, v, t_start, t_stop)
+    return float(np.max(v_in))
 
 
 def peak_to_peak(t, v, t_start, t_stop):

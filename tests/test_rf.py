@@ -296,6 +296,17 @@ def test_peak_to_peak_within_window_only():
     assert rf.peak_to_peak(ramp, ramp, 0.55, 0.95) == pytest.approx(0.4)
 
 
+def test_peak_within_window_only():
+    t = np.linspace(0.0, 10.0, 1001)
+    v = np.sin(2 * np.pi * t)
+    v[100] = 5.0   # a spike at 1 s
+    assert rf.peak(t, v, 2.0, 10.0) == pytest.approx(1.0)
+    assert rf.peak(t, v, 0.0, 10.0) == pytest.approx(5.0)
+    ramp = np.linspace(0.0, 1.0, 11)
+    assert rf.peak(ramp, ramp, 0.15, 0.95) == pytest.approx(0.95)
+    assert rf.peak(ramp, -ramp, 0.15, 0.95) == pytest.approx(-0.15)
+
+
 @pytest.mark.parametrize("window", [(0.5, 0.5), (0.8, 0.2), (-1.0, 0.5),
                                     (0.5, 1.5)])
 def test_window_refused(window):
@@ -304,6 +315,8 @@ def test_window_refused(window):
         rf.mean(t, t, *window)
     with pytest.raises(MeasurementError):
         rf.peak_to_peak(t, t, *window)
+    with pytest.raises(MeasurementError):
+        rf.peak(t, t, *window)
 
 
 def test_loop_margin_accepts_a_dominant_pole_below_the_sweep():
