@@ -225,3 +225,48 @@ The kit allows at most 5625 um2 in one MIM, so the 20 pF bypass is four 5 pF MIM
 and the layout. TopMetal2 wider than 30 um needs slits, so each bypass MIM's top plate is taken up
 to two TopMetal2 stripes. The large bench sets the shunt node's initial voltage by its extracted
 name (xgain_shunt_top), because signoff does not rename nets in an .ic line.
+
+Behavioural model against the transistors
+-----------------------------------------
+
+The first model had the plan's fixed 50 ohm input. Its voltage gain, V(RFOUT)/V(RFIN), matched the
+transistors at 7.875 GHz, but RFOUT over the source EMF read 12.5 dB where the extracted core gave
+10.8 dB at tt: the core's input is about 35 ohm in the high range at 7.875 GHz, so RFIN carries 0.82
+of the matched share of the EMF (tone runs of the model bench at -50 dBm, ``signoff sim
+signoff/lna.toml model --corner tt``). A system simulation with that model would see 1.7 dB too much
+signal. The model bench now sets each range's input resistance so that V(RFIN) over the EMF equals
+the transistors' at 7.875 GHz (35.1 and 42.3 ohm at tt). The compression knee and the input noise
+are referred to RFIN through the same share.
+
+The first noise fit set the model's input noise from the transistors' noise figure alone. Both
+benches load RFOUT with the sampler, whose rppd is noisy, so the model counted that noise twice.
+At fast_hot with the buffer fault planted the model read 4.70 dB against 4.53 dB on the transistors.
+The bench now runs the model once at unity gain with no input noise, and gives the model only what
+remains of the transistors' input noise after the sampler's share. The two noise figures now agree
+to the printed digit at tt (3.558 dB high range, 5.973 dB low range).
+
+The first compression plot of ``make sweeps`` drew the model 19 dB below the transistors in the
+high range. The fit's last model run is the one at unity gain, and its card was still in the run
+folder when the sweep bench ran the model. The fit now writes the final card before it returns;
+the P1dB figures, which are relative to each sweep's own small-signal gain, did not change.
+
+A first probe of the model fault (the buffer's tail at 5 unit areas in place of 45) moved the
+model's high-range P1dB from -24.8 to -35.1 dBm at tt, -35.9 dBm at slow_cold and -33.9 dBm at
+fast_hot (``signoff sim signoff/lna.toml model`` on a patched copy). The fault is caught at tt and
+slow_cold; fast_hot alone would not catch it, because the hot follower runs at more current.
+
+Stretch attempt: 5.8 GHz rejection
+----------------------------------
+
+The rejection at 5.8 GHz (the least in-band gain less the gain at 5.8 GHz, high range) reads 9.8,
+8.0 and 9.2 dB at tt, slow_cold and fast_hot against the stretch goal of 10 dB. It is set by the
+tank's loaded Q, about 6. The one recorded attempt raised the tank's loss rppd XRDQ from 1 x 3.5 um
+(970 ohm) to 1 x 5 um (about 1.35 kohm) for a higher Q, and XRSH from 2 x 1.3 um to 2 x 1.6 um so
+that the low range rose with it. On the extracted core (a patched copy, ``signoff sim
+signoff/lna.toml ac noise sp --corner tt,slow_cold,fast_hot --samples 0``) the rejection became
+10.4, 8.3 and 9.9 dB. The NF improved by 0.17 to 0.19 dB and mu did not move, but the step rose to
+11.10 dB at tt (0.9 dB from its upper limit, was 1.3 dB) and S11 of the high range rose to
+-12.4 dB at fast_hot (was -13.1 dB). Binding rows lost margin and slow_cold still missed by 1.7 dB,
+so the change was not kept. At slow_cold the wcs MIMs pull the tank's centre down, and the lower
+band edge, not the peak, sets the rejection there. A series trap at 5.8 GHz would need a fourth
+coil, a change of the architecture that this stage does not make.

@@ -84,10 +84,13 @@ Review of the plan
      - A large tone raises Q1's mean current and the gain first expands, so a tanh knee fitted at one
        drive level has no solution.
      - misses p1db rows
-     - The model bench will bisect for the transistors' own -1 dB level per range and corner.
-     - Rows p1db_high, p1db_low and model_agreement, pending until the model is built. The large
-       bench already shows the mean current rising from 300 uA to 856 uA at fast_hot under a
-       -15 dBm tone.
+     - The model bench bisects for the transistors' own -1 dB level per range and corner (six
+       short transients after a small-signal one and a surely compressed one) and sets the model's
+       tanh knee from it.
+     - Rows p1db_high, p1db_low and model_agreement at tt, slow_cold and fast_hot (model bench,
+       ``signoff run signoff/lna.toml``), and the transistor compression sweep at tt beside the
+       model's in ``doc/sweeps.md`` (``make sweeps``). The large bench shows the mean current
+       rising from 300 uA to 856 uA at fast_hot under a -15 dBm tone.
    * - R10
      - The 100 us start-up ramp is the longest run and ngspice caps its step at tstep.
      - minor
@@ -117,8 +120,10 @@ Review of change A to D (diode sink, tail, bypass, loop sweep)
    * - C2
      - The model bench was not among the benches that get the supply lead.
      - wrong figure
-     - The lead is stated once for every RF bench, the model bench's transistor runs included.
-     - Row model_agreement, pending with the model.
+     - The lead is stated once for every RF bench (``benches/supply.spice``), and the model
+       bench's transistor and model runs include it with the sampler load.
+     - Row model_agreement at tt, slow_cold and fast_hot (model bench, ``signoff run
+       signoff/lna.toml``).
    * - C3
      - A second copy of IREF through an hv PMOS mirror needs 1.1 to 1.2 V of VSG, so the copy HBT's
        collector is forward biased by 0.5 to 0.6 V at slow_cold and the tail current falls.
@@ -199,6 +204,15 @@ Cases from a second review of the plan
      - RANGE is driven by a voltage source and changed with alter, without reset, in the ac, sp
        and noise benches.
      - Row gain_step_mismatch (10 samples).
+   * - S3
+     - The measurements do not import scikit-rf, which the specification names and the registry
+       serves.
+     - wrong dependency
+     - ``lnameas/sparams.py`` turns the sp bench's S-parameters into scikit-rf Networks for the mu
+       figures and writes the Touchstone views. mu stays the Edwards-Sinsky factor.
+     - Known-answer tests in ``tests/test_sparams.py`` (an attenuator and a line built with
+       scikit-rf's media, swapped ports, truncated Touchstone and raw files), the sp bench's mu rows,
+       and ``make touchstone``.
 
 Cases of the corners and mismatch stage
 ---------------------------------------

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import rf
+from . import rf, sparams
 from .raw import RawFileError, read_raw
 
 F0 = 7.875e9                  # Hz, centre of the high range
@@ -156,10 +156,13 @@ def bench_noise():
 
 def bench_sp():
     figures = []
+    names = ((SP_S11, SP_S12), (SP_S21, SP_S22))
     for tag, file_name in (("hi", SP_FILE_HI), ("lo", SP_FILE_LO)):
-        freq, s11, s12, s21, s22 = load(
-            file_name, SP_FREQ, SP_S11, SP_S12, SP_S21, SP_S22)
-        mu = rf.mu(s11, s12, s21, s22)
+        network = sparams.network_from_raw(
+            os.path.join(run_dir(), file_name), SP_FREQ, names)
+        freq = network.f
+        s11, s21 = network.s[:, 0, 0], network.s[:, 1, 0]
+        mu = sparams.network_mu(network)
         for suffix, limits in (("", SP_BAND), ("_wide", SP_BAND_WIDE),
                                ("_low", SP_BAND_LOW)):
             _, mu_band = rf.band(freq, mu, *limits)

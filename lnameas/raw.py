@@ -17,13 +17,16 @@ _HEADER_LINE = re.compile(r"^[A-Za-z]", re.MULTILINE)
 _BRANCH = re.compile(r"^(.+)#branch$")
 
 
-def read_raw(path):
+def read_raw(path, rename_repeats=False):
     """Read the first plot of an ngspice ASCII raw file.
 
     Returns a dict of 1-D numpy arrays keyed by lower-cased vector name, e.g.
     'frequency', 'v(rfout)', 'i(vdd)', 's_1_1'. Data of a complex plot are
     complex, except the scale ('frequency' or 'time'), which is real. A
     branch current written as 'vdd#branch' is also available as 'i(vdd)'.
+    A vector name that appears twice is refused, unless rename_repeats is
+    set: then the second is NAME#2, the third NAME#3 (a device model with two
+    noise sources of one name gives such a plot).
     """
     path = os.fspath(path)
     try:
@@ -37,10 +40,10 @@ def read_raw(path):
             f"'set filetype=ascii' before 'write')") from None
     except OSError as err:
         raise RawFileError(f"{path}: cannot read: {err}") from None
-    return _parse(text, path)
+    return _parse(text, path, rename_repeats)
 
 
-def _parse(text, path):
+def _parse(text, path, rename_repeats=False):
     header, body = _split_header(text, path)
 
     n_vars = _header_int(header, "No. Variables", path)
@@ -85,7 +88,12 @@ def _parse(text, path):
                     f"{path}: scale vector '{name}' has an imaginary part")
             column = column.real.copy()
         if name in result:
-            raise RawFileError(f"{path}: vector '{name}' appears twice")
+            if not rename_repeats:
+                raise RawFileError(f"{path}: vector '{name}' appears twice")
+            count = 2
+            while f"{name}#{count}" in result:
+                count += 1
+            name = f"{name}#{count}"
         result[name] = column
 
     for name in list(result):

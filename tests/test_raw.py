@@ -156,3 +156,23 @@ def test_round_trip_real_and_complex(tmp_path):
     assert data["frequency"].dtype == float
     np.testing.assert_array_equal(data["s_2_1"], [1 - 2j, -0.5j])
     np.testing.assert_array_equal(data["i(vdd)"], [1.0, 2.0])
+
+
+def _with_repeated_vector(tmp_path):
+    path = tmp_path / "repeats.raw"
+    write_raw(path, {"frequency": [1.0, 2.0], "onoise_m1_flicker": [3.0, 4.0],
+                     "onoise_m1_thermal": [5.0, 6.0]})
+    text = path.read_text().replace("onoise_m1_thermal", "onoise_m1_flicker")
+    path.write_text(text)
+    return path
+
+
+def test_repeated_vector_refused(tmp_path):
+    with pytest.raises(RawFileError, match="appears twice"):
+        read_raw(_with_repeated_vector(tmp_path))
+
+
+def test_repeated_vector_renamed_on_request(tmp_path):
+    data = read_raw(_with_repeated_vector(tmp_path), rename_repeats=True)
+    np.testing.assert_allclose(data["onoise_m1_flicker"], [3.0, 4.0])
+    np.testing.assert_allclose(data["onoise_m1_flicker#2"], [5.0, 6.0])

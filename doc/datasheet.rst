@@ -1,0 +1,240 @@
+Two-range UWB LNA on IHP SG13G2
+===============================
+
+The LNA amplifies the antenna's signal of an impulse-radar presence and vital-sign sensor from
+7.375 to 8.375 GHz into the sampler that follows. It takes 50 ohm single-ended at RFIN and gives
+more than 12 dB of voltage gain, V(RFOUT)/V(RFIN), in its high range. RANGE selects a low range
+about 10 dB lower for close targets, so that a strong echo does not overload the sampler. It runs
+from 1.35 to 1.65 V and -40 to 105 C with nothing trimmed.
+
+The input is a common-base npn13G2 (eight unit devices) whose emitter sits on the primary L1 of a
+transformer. The inverted secondary L2 drives the base, so the input conductance is gm(1 + k n)
+with n = sqrt(L2/L1), and about 10 mS of gm gives the 50 ohm match with less current than a plain
+common-base stage would need. Q1 runs from a PTAT current through a beta-helper mirror, so
+gm = IC/VT and the match hold over temperature and supply. The collector drives a tank (L3 with a
+MIM and a loss rppd), and an emitter follower drives the sampler. In the low range an sg13_hv NMOS
+switch connects a MIM-coupled rppd across the tank. A 100 ohm rppd and 30 fF MIM from Q1's base to
+GND keep the input stable above the band.
+
+Every figure on this sheet names the run that made it and says whether it comes from the extracted
+layout ("extracted": the drawn core after Magic's capacitance extraction, with the coil models
+around it), the schematic or the behavioural model ("model"). The tables and plots are written by
+``make datasheet`` (``lnameas/datasheet.py``), the compression plot by ``make sweeps``
+(``lnameas/sweeps.py``), the layout picture by ``make gds`` (``layout/lna_core.py``).
+
+.. image:: plots/gain.png
+
+Pins
+----
+
+The IP (subcircuit ``lna`` in ``circuit/lna.spice``) is the drawn core ``lna_core`` with the three
+coils around it. The coils are lumped models (``circuit/coils.spice``), so the integrator draws
+them and joins them to the core's coil ports at the core's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Level
+     - Function
+   * - RFIN
+     - core and IP
+     - RF input, 50 ohm, DC at GND through L1. Q1's emitter.
+   * - RFOUT
+     - core and IP
+     - RF output into the sampler from an emitter follower, DC 0.67 V at tt (operating point of
+       the model bench's transistor run, extracted).
+   * - VDD
+     - core and IP
+     - Supply, 1.35 to 1.65 V, return of the tank coil L3.
+   * - GND
+     - core and IP
+     - Ground and substrate.
+   * - RANGE
+     - core and IP
+     - Static CMOS bit: high (VDD) selects the high range, low (GND) the low range.
+   * - B1
+     - core
+     - Q1's base, to the secondary L2 (the end that swings against RFIN).
+   * - VB1
+     - core
+     - The mirror's low-impedance base bias, to the other end of L2.
+   * - C1
+     - core
+     - Q1's collector and the tank, to L3 (whose other end is VDD).
+
+The coils that the figures assume are L1 = 1.5 nH, L2 = 2.3 nH with k = 0.7 between them (the
+secondary inverted), and L3 = 2.0 nH, each with a Q of 10 at 7.875 GHz from a series resistor
+(7.42, 11.38 and 9.90 ohm). The core's pins are labelled on TopMetal2 at its edge: RFIN, B1 and VB1
+on the west, GND, RANGE and C1 on the south, RFOUT on the east and VDD on the north.
+
+.. image:: lna_core_layout.png
+
+The core measures 360 x 446 um (``make gds``). The gain stage with Q1's eight units and the
+mirror's four reference units in one common-centroid array sits at the lower left, the buffer to
+its right, the bias mirror above and the PTAT reference at the top. The supply bypass is the
+column on the right.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.35 to 1.65 V, fed through at most 1 nH and 0.2 ohm of lead (every RF bench has this lead)
+   * - Bypass on the core
+     - 4 pF undamped and 20 pF behind 5 ohm, VDD to GND; nothing more is needed on the supply
+   * - Temperature
+     - -40 to 105 C
+   * - RANGE
+     - a static CMOS level from the SoC's logic on VDD; the benches drive it through 1 kohm
+   * - RANGE default
+     - none: the pin has no pull device, so it must be driven (a floating RANGE leaves the range
+       undefined)
+   * - Load at RFOUT
+     - the sampler's input, 100 ohm rppd (w = 2 um, l = 0.5 um) in series with 200 fF cap_cmim to
+       GND (``benches/sampler_load.spice``)
+   * - Source at RFIN
+     - 50 ohm; RFIN carries no DC and needs no coupling capacitor
+
+Corners: tt (1.5 V, 27 C, typical passives and HBT), slow_cold (ss, 1.35 V, -40 C, wcs passives
+and HBT) and fast_hot (ff, 1.65 V, 105 C, bcs). The supply current at 1.5 V and 27 C is the row
+supply_current in the table below.
+
+Performance
+-----------
+
+The specification's rows, the project's own rows for stability, large signals and start-up, and
+the rows of the model are listed with their limits. Input power is the available power of the
+50 ohm source.
+
+.. include:: datasheet_tables.rst
+
+Crossings
+---------
+
+Every block's shortest bench also ran at the crossings that the ranges allow (``make crossings``,
+record in ``doc/crossings.md``, extracted). No row was missed there. The worst cases were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst value
+     - Crossing
+   * - High-range gain at 7.875 GHz
+     - 16.24 dB
+     - ss, 105 C, 1.35 V, wcs passives
+   * - High-range gain, least in band
+     - 13.12 dB
+     - ss, 105 C, 1.35 V, wcs passives
+   * - Gain step
+     - 9.40 to 10.44 dB
+     - ss, 105 C, 1.35 V, wcs / ff, -40 C, 1.65 V, bcs
+   * - S11 in band, high range
+     - -12.65 dB
+     - ff, -40 C, 1.65 V, bcs passives
+   * - NF at 7.875 GHz, high range
+     - 4.64 dB
+     - ss, 105 C, 1.35 V, wcs passives
+   * - mu, 0.5 to 100 GHz
+     - 1.131
+     - ss, 105 C, 1.35 V, wcs passives
+   * - mu, 1 MHz to 0.5 GHz
+     - 1.102
+     - ff, -40 C, 1.65 V, bcs passives
+   * - Bias helper phase margin
+     - 82.2 deg
+     - ff, 105 C, 1.35 V, bcs passives
+   * - Supply current after start-up
+     - 1.60 to 2.59 mA
+     - ss, -40 C, 1.35 V, bcs / ff, 105 C, 1.35 V, bcs
+
+Stability
+---------
+
+The LNA is unconditionally stable between 50 ohm ports from 1 MHz to 100 GHz at every corner:
+mu stays above 1.1 from 0.5 to 100 GHz and above 1 below 0.5 GHz (rows mu_high_wide, mu_low_wide,
+mu_high_below_band and mu_low_below_band, plot below from the sp bench of the datasheet run). The
+devices still have gain up to about 100 GHz, which is why the sweep goes that far. Above the band
+the secondary's leakage inductance makes Q1's base inductive, and the base damping network holds
+the greatest \|S11\| from 15 to 45 GHz below 0.9 (rows s11_hf_high and s11_hf_low).
+
+Behind a bond wire the input sees 0.5 to 2 nH and 150 fF of pad. The kick bench drives a 20 ps
+current pulse into RFIN through each of them and measures how far the ringing at RFOUT has decayed
+10 ns later (rows kick_bond_05, kick_bond_1 and kick_bond_2). The decay reaches ngspice's numerical
+floor, hence the large figures. The bias helper loop's phase margin is the row bias_loop.
+
+.. image:: plots/mu.png
+
+Noise
+-----
+
+The noise figure at 7.875 GHz follows the IEEE definition with the source at 290 K (row nf). The
+noise contributions table above splits the output noise at tt by part. The coil losses and the
+tank's loss resistor dominate, because the coils' Q of 10 is low; Q1 comes next.
+
+.. image:: plots/nf.png
+
+Input match
+-----------
+
+.. image:: plots/s11.png
+
+Compression
+-----------
+
+Input P1dB is judged on the behavioural model (rows p1db_high and p1db_low), whose knee the model
+bench sets from the transistors' own -1 dB level at the same corner. Q1's base is held stiff and
+its emitter sits at DC ground, so a large tone raises Q1's mean current and the gain of the low range
+first expands a little before it compresses (plot below). The compression and two-tone sweeps of
+the model at each corner, with IIP3, and the transistor compression sweep at tt beside the model's,
+are recorded in ``doc/sweeps.md`` (``make sweeps``). The plot shows RFOUT over the source's EMF, so
+the transistors' input mismatch is in it.
+
+.. image:: plots/compression_tt.png
+
+Start-up
+--------
+
+The PTAT reference starts from a 100 us supply ramp with every node at 0 V at each corner (rows
+startup_ic and supply_current). The plot shows the supply current of that ramp from the datasheet
+run.
+
+.. image:: plots/startup.png
+
+Views for system simulation
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - How to get it
+   * - Behavioural model
+     - ``model/lna.va`` for OpenVAF; ``make model`` writes ``build/lna.osdi``. Load it with
+       ``pre_osdi`` and instantiate ``N1 RFIN RFOUT VDD GND RANGE lna_model``. The model bench
+       writes the ``.model lna_model lna ...`` card of each corner into its run folder
+       (``lna_model.spice``).
+   * - S-parameters
+     - ``make touchstone`` writes ``build/touchstone/lna_CORNER_RANGE.s2p`` (Touchstone 2.0, 50 ohm,
+       0.5 to 20 GHz, both ranges, tt, slow_cold and fast_hot) from the sp bench on the extracted
+       core. Port 2 is RFOUT into 50 ohm behind a DC block, without the sampler.
+   * - Transistor level
+     - ``circuit/lna.spice`` with the extracted core from ``signoff run signoff/lna_core.toml``.
+
+The model holds a resistive input (its resistance set per range so that V(RFIN) matches the
+transistors at 7.875 GHz), a second-order band-pass for each range built with ``ddt``, a white input
+noise source, tanh compression after the band-pass, a resistive output with the follower's DC
+level, and the supply current as a constant. It has no harmonics of its own beyond the tanh's, no
+reverse isolation and no supply sensitivity.
+
+Open items
+----------
+
+The stretch row rejection_5g8 (10 dB below the in-band gain at 5.8 GHz) is missed: see its figures
+in the table. It gates nothing. The list of open items at any time is ``signoff/pending``, which
+CI prints.

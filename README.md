@@ -6,6 +6,12 @@ across 7.375 to 8.375 GHz into the sampler. RANGE = 1 selects the high-gain rang
 about 10 dB lower for close targets. It runs from 1.35 to 1.65 V and -40 to 105 C with nothing
 trimmed.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditions, every row at
+the three corners, crossings, stability, noise contributions, the main curves and the views for a
+system simulation (behavioural model and Touchstone files).
+
+![High- and low-range gain of the extracted core at tt, slow_cold and fast_hot](doc/plots/gain.png)
+
 The input is a common-base npn13G2 whose base is driven by the inverted secondary of a transformer in
 its emitter, so the input conductance is gm(1 + k n) and about 10 mS of gm gives the match. The input
 device runs from a PTAT current, so gm = IC/VT and the match holds over temperature. The collector
@@ -70,10 +76,16 @@ cap_cmim. Corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V, -40 C, wcs passives 
 | Supply current at 1.5 V, 27 C | 4 max | 1.87 | | | mA |
 | Bias helper phase margin | 45 min | 85 | 83 | 82 | deg |
 | Rejection at 5.8 GHz (stretch) | 10 min | 9.8 | 8.0 | 9.2 | dB |
+| Input P1dB at 7.875 GHz, high range (model) | -35 min | -24.76 | -26.74 | -21.97 | dBm |
+| Input P1dB at 7.875 GHz, low range (model) | -35 min | -14.38 | -16.97 | -11.65 | dBm |
+| Model against transistors, gain at 7.875 GHz, larger error of the two ranges | 1 max | 0.025 | 0.034 | 0.012 | dB |
 
 The input device current is read through L1 with the 50 ohm source connected, which takes about 13 %
 of the emitter's DC current. The kick decays to ngspice's numerical floor within 10 ns, hence the
-large figures. Input P1dB and the model's agreement wait for the behavioural model. The schematic
+large figures. The P1dB rows come from the behavioural model, whose parameters the model bench takes
+at each corner from the extracted core: the gain and band of each range, the input noise, and the
+transistors' own -1 dB level found by bisection over short transients. The transistor compression
+sweep at tt and the model's sweeps at every corner (with IIP3) are in `doc/sweeps.md`. The schematic
 alone has none of the drawn core's parasitics (about 57 fF on C1, 25 fF on B1 and 24 fF on RFIN), so
 its tank peaks near 9.4 GHz: at tt it reads 12.1 dB of gain, a 6.6 dB step, -20.7 dB of S11 and
 4.07 dB of NF (`signoff sim signoff/lna.toml ac --corner tt --schematic`, likewise noise), and it is
@@ -84,21 +96,25 @@ not the view that is signed off. The crossings of the ranges are in `doc/crossin
 ## Use
 
 ```
-make          # draws the core, runs every bench at tt through `signoff sim`, writes doc/results_tt.md
+make          # draws the core, compiles the model, runs every bench at tt, writes doc/results_tt.md
 make test     # measurement tests, then `signoff run` on each configuration in signoff/
 make gds      # build/gds/lna_core.gds and doc/lna_core_layout.png
+make model    # build/lna.osdi from model/lna.va (OpenVAF)
 make crossings  # every bench at the crossings of the ranges, doc/crossings.md (outside CI)
+make sweeps     # compression and two-tone sweeps, doc/sweeps.md and its plot (outside CI)
+make datasheet  # the datasheet's tables and plots from fresh runs (outside CI)
+make touchstone # build/touchstone/lna_CORNER_RANGE.s2p, both ranges, three corners (outside CI)
 ```
 
 Both of the first two commands set up what they need on a fresh machine (a Python venv in `.venv`
-with numpy and pytest from `requirements.txt`). They need ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` (by default `/opt/eda/bin/python3`), which
-places the kit's PCells, and the sign-off command `signoff`, which checks the drawn core's DRC, LVS
-and extraction and judges every row of the specification at every corner. Only a run whose last line
-reads SIGNOFF PASS is signed off. Today `signoff run signoff/lna_core.toml` ends SIGNOFF PASS and
-`signoff run signoff/lna.toml` ends SIGNOFF OPEN, because the rows and parts in `signoff/pending`
-(the behavioural model, its rows and fault, and the datasheet) are not built yet. `.ci/run` runs
-`make test`, prints that list and the time it took.
+with numpy, scikit-rf, matplotlib and pytest from `requirements.txt`). They need ngspice 45 with the
+IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF (`openvaf`), which compiles the behavioural model,
+KLayout's Python module in `$PYTHON_EXE` (by default `/opt/eda/bin/python3`), which places the
+kit's PCells, and the sign-off command `signoff`, which checks the drawn core's DRC, LVS and
+extraction and judges every row of the specification at every corner. Only a run whose last line
+reads SIGNOFF PASS is signed off. Today both `signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna.toml` end SIGNOFF PASS. `signoff/pending` holds only the stretch row rejection_5g8, which
+is missed and gates nothing. `.ci/run` runs `make test`, prints that list and the time it took.
 
 ## Layout of the project
 
@@ -106,8 +122,9 @@ reads SIGNOFF PASS is signed off. Today `signoff run signoff/lna_core.toml` ends
 |---|---|
 | `circuit/` | one block a file: ptat_ref, bias_mirror, gain_stage, buffer, lna_core, coils, lna |
 | `layout/` | `lna_core.py`, the klayout.db script that draws the core from the kit's PCells |
-| `benches/` | ngspice decks: ac, noise, sp, tran, startup, large, kick, ref, with the sampler load and the supply lead |
-| `lnameas/` | measurements read from ngspice's raw files, the loop bench and the crossings report |
-| `signoff/` | the locked limits, the configurations `lna.toml` (whole circuit) and `lna_core.toml` (drawn core), `crossings/` (the crossings' extra corners) and the pending list |
+| `benches/` | ngspice decks: ac, noise, sp, tran, startup, large, kick, ref and the datasheet's noise_parts, with the sampler load and the supply lead |
+| `model/` | `lna.va`, the behavioural model in Verilog-A for OpenVAF |
+| `lnameas/` | measurements read from ngspice's raw files (S-parameters through scikit-rf), the loop and model benches, the sweeps, the crossings report and the datasheet's tables and plots |
+| `signoff/` | the locked limits, the configurations `lna.toml` (whole circuit) and `lna_core.toml` (drawn core), `crossings/`, `sweeps/` and `datasheet/` (runs outside CI) and the pending list |
 | `tests/` | pytest tests of the measurements, their input decks in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table, the crossings, the typical results and the layout picture |
+| `doc/` | the datasheet with its tables and plots, design notes, the design review table, the crossings, the sweeps, the typical results and the layout picture |
