@@ -174,8 +174,8 @@ Noise
 -----
 
 The noise figure at 7.875 GHz follows the IEEE definition with the source at 290 K (row nf). The
-noise contributions table above splits the output noise at tt by part. The coil losses and the
-tank's loss resistor dominate, because the coils' Q of 10 is low; Q1 comes next.
+noise contributions table above splits the output noise at tt by part: the coil losses (their Q is
+10) and Q1 each give about a third of it, and the tank's loss rppd about a fifth.
 
 .. image:: plots/nf.png
 
@@ -193,7 +193,9 @@ its emitter sits at DC ground, so a large tone raises Q1's mean current and the 
 first expands a little before it compresses (plot below). The compression and two-tone sweeps of
 the model at each corner, with IIP3, and the transistor compression sweep at tt beside the model's,
 are recorded in ``doc/sweeps.md`` (``make sweeps``). The plot shows RFOUT over the source's EMF, so
-the transistors' input mismatch is in it.
+the transistors' input mismatch is in it. The model's IIP3 there follows from its tanh, 9 dB above
+its own P1dB, and its third-order term has the opposite sign of the transistors', whose gain first
+expands: it does not predict the circuit's IM3, and no two-tone run of the transistors was made.
 
 .. image:: plots/compression_tt.png
 
@@ -201,7 +203,7 @@ Start-up
 --------
 
 The PTAT reference starts from a 100 us supply ramp with every node at 0 V at each corner (rows
-startup_ic and supply_current). The plot shows the supply current of that ramp from the datasheet
+startup and supply_current). The plot shows the supply current of that ramp from the datasheet
 run.
 
 .. image:: plots/startup.png
@@ -226,11 +228,14 @@ Views for system simulation
    * - Transistor level
      - ``circuit/lna.spice`` with the extracted core from ``signoff run signoff/lna_core.toml``.
 
-The model holds a resistive input (its resistance set per range so that V(RFIN) matches the
-transistors at 7.875 GHz), a second-order band-pass for each range built with ``ddt``, a white input
-noise source, tanh compression after the band-pass, a resistive output with the follower's DC
-level, and the supply current as a constant. It has no harmonics of its own beyond the tanh's, no
-reverse isolation and no supply sensitivity.
+The model holds, for each range, the transistors' input admittance at 7.875 GHz (a conductance
+with a capacitor or an inductor), a second-order band-pass built with ``ddt``, a white input noise
+source and tanh compression after the band-pass, then a resistive output with the follower's DC
+level. Its supply current is a constant, and current, gain and DC level turn on smoothly above
+about 1 V of VDD. It has no harmonics beyond the tanh's, no reverse transmission, no supply
+sensitivity in its valid range and no gain expansion. The model bench prints, at each corner, its
+gain, noise figure, S11 and P1dB beside the transistors' (row p1db_fit holds the P1dB within
+0.5 dB).
 
 Open items
 ----------

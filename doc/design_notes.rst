@@ -234,9 +234,14 @@ transistors at 7.875 GHz, but RFOUT over the source EMF read 12.5 dB where the e
 10.8 dB at tt: the core's input is about 35 ohm in the high range at 7.875 GHz, so RFIN carries 0.82
 of the matched share of the EMF (tone runs of the model bench at -50 dBm, ``signoff sim
 signoff/lna.toml model --corner tt``). A system simulation with that model would see 1.7 dB too much
-signal. The model bench now sets each range's input resistance so that V(RFIN) over the EMF equals
-the transistors' at 7.875 GHz (35.1 and 42.3 ohm at tt). The compression knee and the input noise
-are referred to RFIN through the same share.
+signal. The model bench first set each range's input resistance so that V(RFIN) over the EMF
+equalled the transistors' at 7.875 GHz (35.1 and 42.3 ohm at tt). The fresh review of that change
+(design review F1) showed that a resistance matches the magnitude and not the phase, so the model's
+S11 would be wrong. The model now takes each range's complex input admittance at 7.875 GHz, a
+conductance with a capacitor or an inductor, and its S11 equals the transistors' there at every
+corner (-14.6 and -21.4 dB at tt, ``signoff sim signoff/lna.toml model --corner
+tt,slow_cold,fast_hot``). The compression knee and the input noise are referred to RFIN through
+\|V(RFIN)/EMF\|.
 
 The first noise fit set the model's input noise from the transistors' noise figure alone. Both
 benches load RFOUT with the sampler, whose rppd is noisy, so the model counted that noise twice.

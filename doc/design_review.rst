@@ -332,3 +332,57 @@ changed plan and rebuilt the circuit from it.
      - minor
      - Figures corrected in the design notes.
      - None needed.
+
+Review of the changed model plan (fitted input)
+-----------------------------------------------
+
+The model's input changed from the plan's fixed 50 ohm to a resistance fitted per range, so that
+RFOUT over the source EMF agrees with the transistors. A fresh reviewer read the specification and
+the changed model plan and worked its cases by hand and with a short numpy script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A resistive input fitted to \|V(RFIN)/EMF\| matches the input's magnitude but not its phase:
+       with the plan's own figures the low range's model reads an S11 near -21 dB where the
+       transistors read about -14 dB, so a system simulation sees too good a match.
+     - degrades
+     - The model's input is the transistors' complex admittance at 7.875 GHz per range, a
+       conductance with a capacitor or an inductor (built with ddt) for the susceptance. V(RFIN)
+       over the EMF and S11 then agree at 7.875 GHz.
+     - The model bench prints S11 of both ranges, model and transistors; known-answer tests of the
+       model's input in ``tests/test_model_bench.py``.
+   * - F2
+     - No row compares the model's P1dB with the transistors'. A knee formula that left out the
+       band-pass's \|H\| at 7.875 GHz, or took half the EMF for the input's share, would read 1.3 to
+       1.7 dB wrong and no row would fail.
+     - degrades
+     - The knee is set from the transistors' -1 dB level through the input's share and \|H\|, and a
+       project row holds the model's P1dB within 0.5 dB of the transistors' own, both ranges.
+     - Row p1db_fit at tt, slow_cold and fast_hot (model bench, ``signoff run signoff/lna.toml``).
+   * - F3
+     - The supply current and RFOUT's DC level did not depend on VDD: during a supply ramp or with
+       the supply off, the model drew its full current and kept its output.
+     - degrades
+     - The model's current, gain and DC level turn on smoothly above about 1 V of VDD.
+     - ``test_model_turns_off_without_supply`` in ``tests/test_model_bench.py``.
+   * - F4
+     - The model's IIP3 follows from its tanh, 9 dB above its P1dB, and its third-order term has
+       the opposite sign of the transistors', whose gain first expands. Read as a circuit figure it
+       misleads.
+     - minor
+     - The sweeps record and the datasheet say that this IIP3 is the model's and does not predict
+       the circuit's IM3. No transistor two-tone run was made.
+     - ``doc/sweeps.md`` and the datasheet's compression section.
+
+Checked and found sound in that review: tanh's 1 dB point at 0.7127 of its knee, the 8.96 dB from
+P1dB to IIP3, the bisection's error of about 0.015 dB at the figures met and at the planted fault's,
+the band-pass's settling within the 8 ns runs, and the RANGE blend. Not checked by it: CPU time,
+OSDI noise in ngspice, and the supply lead's envelope time against the 8 ns runs.

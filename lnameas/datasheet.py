@@ -31,7 +31,7 @@ PLOTS = Path("doc/plots")
 CORES = "4"
 
 MODEL_ROWS = {"p1db_high", "p1db_low"}
-AGREEMENT_ROWS = {"model_agreement"}
+AGREEMENT_ROWS = {"model_agreement", "p1db_fit"}
 
 
 class DatasheetError(Exception):
@@ -115,9 +115,9 @@ def rows_table(rows, values):
             found[value["row"]][value["where"]] = float(value["value"])
     lines = []
     for name, row in rows.items():
-        if row.get("samples") or name not in found:
+        if row.get("samples"):
             continue
-        cells = [f"{found[name][c]:.4g}" if c in found[name] else "" for c in CORNERS]
+        cells = [f"{found[name][c]:.4g}" if c in found[name] else "not run" for c in CORNERS]
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append([name, row.get("about", ""), limit_text(row), *cells,
                       source_text(name), kind])

@@ -298,7 +298,7 @@ class Bench:
                                      "frequency", "v(rfin)", "v(rfout)")
             gain = v_out / v_in
             result[f"gain_{tag}"] = abs(rf.at(freq, gain, F0))
-            result[f"v_in_{tag}"] = abs(rf.at(freq, v_in, F0))
+            result[f"v_in_{tag}"] = complex(rf.at(freq, v_in, F0))
             result[f"f0_{tag}"], result[f"q_{tag}"], result[f"peak_{tag}"] = \
                 band_fit(freq, gain)
             freq, inoise = load(self.folder, f"noise_{tag}.raw",
@@ -367,7 +367,7 @@ class Bench:
             freq, v_in, v_out = load(self.folder, f"model_ac_{tag}.raw",
                                      "frequency", "v(rfin)", "v(rfout)")
             result[f"gain_{tag}"] = abs(rf.at(freq, v_out / v_in, F0))
-            result[f"v_in_{tag}"] = abs(rf.at(freq, v_in, F0))
+            result[f"v_in_{tag}"] = complex(rf.at(freq, v_in, F0))
             freq, inoise = load(self.folder, f"model_noise_{tag}.raw",
                                 "frequency", "inoise_spectrum")
             result[f"inoise_{tag}"] = float(rf.at(freq, np.real(inoise), F0))
@@ -377,15 +377,20 @@ class Bench:
 def fit_model(bench, transistors, p1db):
     """Model parameters from the transistor runs at this corner."""
     parameters = {
+        "f_match": F0,
         "rout": max(transistors["zout_hi"].real, 1.0),
         "vout_dc": transistors["vout_dc"],
         "idd": transistors["idd"],
     }
     for tag in RANGES:
-        # RFIN's share of the EMF: the model's input resistance gives the
-        # transistors' own at F0 (AC EMF 1 V), so RFOUT over EMF agrees too
-        share = transistors[f"v_in_{tag}"]
-        parameters[f"rin_{tag}"] = R_SOURCE * share / (1.0 - share)
+        # the model's input takes the transistors' own admittance at F0, so
+        # V(RFIN) over the EMF (AC 1 V) and S11 agree there, and so does
+        # RFOUT over the EMF
+        v_in = transistors[f"v_in_{tag}"]
+        admittance = (1.0 - v_in) / (R_SOURCE * v_in)
+        parameters[f"gin_{tag}"] = admittance.real
+        parameters[f"bin_{tag}"] = admittance.imag
+        share = abs(v_in)
         parameters[f"f0_{tag}"] = transistors[f"f0_{tag}"]
         parameters[f"q_{tag}"] = transistors[f"q_{tag}"]
         parameters[f"en_{tag}"] = 0.0
@@ -409,7 +414,7 @@ def fit_model(bench, transistors, p1db):
         remaining = transistors[f"inoise_{tag}"] ** 2 - load_noise ** 2
         if remaining <= 0:
             raise ModelBenchError(f"{tag} range: the load alone is noisier than the LNA")
-        parameters[f"en_{tag}"] = transistors[f"v_in_{tag}"] * math.sqrt(remaining)
+        parameters[f"en_{tag}"] = abs(transistors[f"v_in_{tag}"]) * math.sqrt(remaining)
     bench.write_card(parameters)
     return parameters
 
@@ -437,6 +442,9 @@ def figures(folder, header, netlist, vdd, root):
     def nf(inoise):
         return float(rf.nf_db(inoise, R_SOURCE, source_in_deck=False))
 
+    def s11_db(v_in):
+        return float(rf.s11_db(v_in, 1.0, R_SOURCE))
+
     return [
         ("p1db_hi_dbm", p1db_model["hi"]),
         ("p1db_lo_dbm", p1db_model["lo"]),
@@ -445,8 +453,11 @@ def figures(folder, header, netlist, vdd, root):
         ("gain_err_lo_db", errors["lo"]),
         ("p1db_hi_transistors_dbm", p1db_transistors["hi"]),
         ("p1db_lo_transistors_dbm", p1db_transistors["lo"]),
-        ("rfin_err_hi_db", 20.0 * math.log10(model["v_in_hi"] / transistors["v_in_hi"])),
-        ("rfin_err_lo_db", 20.0 * math.log10(model["v_in_lo"] / transistors["v_in_lo"])),
+        ("p1db_fit_err_db", max(abs(p1db_model[tag] - p1db_transistors[tag]) for tag in RANGES)),
+        ("s11_hi_transistors_db", s11_db(transistors["v_in_hi"])),
+        ("s11_hi_model_db", s11_db(model["v_in_hi"])),
+        ("s11_lo_transistors_db", s11_db(transistors["v_in_lo"])),
+        ("s11_lo_model_db", s11_db(model["v_in_lo"])),
         ("gain_hi_transistors_db", 20.0 * math.log10(transistors["gain_hi"])),
         ("gain_lo_transistors_db", 20.0 * math.log10(transistors["gain_lo"])),
         ("gain_hi_model_db", 20.0 * math.log10(model["gain_hi"])),
@@ -459,8 +470,6 @@ def figures(folder, header, netlist, vdd, root):
         ("nf_hi_model_db", nf(model["inoise_hi"])),
         ("nf_lo_transistors_db", nf(transistors["inoise_lo"])),
         ("nf_lo_model_db", nf(model["inoise_lo"])),
-        ("rin_hi_ohm", parameters["rin_hi"]),
-        ("rin_lo_ohm", parameters["rin_lo"]),
         ("rout_ohm", parameters["rout"]),
         ("idd_model_ma", parameters["idd"] * 1e3),
     ]

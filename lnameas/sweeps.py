@@ -32,7 +32,6 @@ TWO_TONE_WINDOW = (10e-9, 30e-9)
 TWO_TONE_LEVELS = np.arange(-50.0, -19.5, 5.0)   # dBm of each tone
 IIP3_LEVEL = -40.0            # dBm, well inside the slope-3 region
 
-
 WORKERS = 2
 
 SWEEP_HEADER = ("range", "from", "p_dbm", "gain_db", "compression_db")

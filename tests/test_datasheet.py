@@ -99,3 +99,13 @@ def test_mismatch_table_spans_the_samples_in_either_order(order):
     text = datasheet.mismatch_table(rows, values)
     assert "17.5 to 19.1 (3)" in text
     assert text.count("not run") == 2
+
+
+def test_rows_table_says_not_run_where_a_row_has_no_figure():
+    rows = {"gain_high": {"min": 12, "unit": "dB", "about": "gain"},
+            "p1db_fit": {"max": 0.5, "unit": "dB", "about": "fit"}}
+    values = [{"row": "gain_high", "where": corner, "value": "18.5"}
+              for corner in ("tt", "slow_cold")]
+    text = datasheet.rows_table(rows, values)
+    assert text.count("not run") == 4
+    assert text.count("18.5") == 2

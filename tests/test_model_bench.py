@@ -110,11 +110,12 @@ def test_band_fit_refuses_a_missing_edge():
 
 MODEL_DECK = """* known answers of the behavioural model
 .model {name} lna gain_hi=8 gain_lo=2 f0_hi=8e9 f0_lo=7e9 q_hi=4 q_lo=2
-+ knee_hi=20m knee_lo=100m en_hi=1n en_lo=3n rin_hi=35 rout=25 vout_dc=0.7 idd=1.5m
++ knee_hi=20m knee_lo=100m en_hi=1n en_lo=3n gin_hi=28.5m bin_hi=-5m f_match=8e9
++ rout=25 vout_dc=0.7 idd=1.5m
 NLNA rfin rfout vdd 0 range {name}
-VDD vdd 0 1.5
+VDD vdd 0 {vdd}
 VRANGE range 0 {range_level}
-VSRC src 0 dc 0 ac 1 sin(0 {emf} 8e9)
+VSRC src 0 dc {source_dc} ac 1 sin(0 {emf} 8e9)
 RSRC src rfin 50 noisy=0
 RLOAD rfout 0 1e9 noisy=0
 .control
@@ -124,6 +125,8 @@ set filetype=ascii
 op
 let idd = -i(vdd)
 echo "idd = $&idd"
+let vin_dc = v(rfin)
+echo "vin_dc = $&vin_dc"
 ac lin 3 {f_lo} {f_hi}
 write ac.raw v(rfin) v(rfout)
 noise v(rfout) VSRC lin 3 {f_lo} {f_hi}
@@ -147,10 +150,11 @@ def osdi(tmp_path_factory):
     return out
 
 
-def run_model(folder, osdi, range_level, f0, emf):
+def run_model(folder, osdi, range_level, f0, emf, vdd=1.5, source_dc=0.0):
     deck = folder / "model.sp"
     deck.write_text(MODEL_DECK.format(
-        name=model_bench.MODEL_NAME, range_level=range_level, emf=emf,
+        name=model_bench.MODEL_NAME, range_level=range_level, emf=emf, vdd=vdd,
+        source_dc=source_dc,
         osdi=osdi, f_lo=f0 - 1e6, f_hi=f0 + 1e6))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                          capture_output=True, text=True, timeout=120)
@@ -160,11 +164,13 @@ def run_model(folder, osdi, range_level, f0, emf):
     return output
 
 
-@pytest.mark.parametrize("range_level, gain, f0, knee, en, rin", [
-    (1.5, 8.0, 8e9, 20e-3, 1e-9, 35.0), (0.0, 2.0, 7e9, 100e-3, 3e-9, 50.0)])
-def test_model_known_answers(tmp_path, osdi, range_level, gain, f0, knee, en, rin):
+# the high range's input, 28.5 mS - j5 mS at 8 GHz, an inductive 34 + j6 ohm
+@pytest.mark.parametrize("range_level, gain, f0, knee, en, admittance", [
+    (1.5, 8.0, 8e9, 20e-3, 1e-9, 28.5e-3 - 5e-3j), (0.0, 2.0, 7e9, 100e-3, 3e-9, 20e-3)])
+def test_model_known_answers(tmp_path, osdi, range_level, gain, f0, knee, en, admittance):
     c = model_bench.tanh_p1db_amplitude()
-    share = rin / (rin + 50.0)
+    v_in_expected = 1 / (1 + 50 * admittance)
+    share = abs(v_in_expected)
     # the tone sits at 8 GHz, where the low range's band-pass is not unity
     shape = abs(model_bench.band_pass(8e9, f0, 4.0 if range_level else 2.0))
     emf = c * knee / shape / share
@@ -175,7 +181,7 @@ def test_model_known_answers(tmp_path, osdi, range_level, gain, f0, knee, en, ri
     vectors = read_raw(tmp_path / "ac.raw")
     v_in = rf.at(vectors["frequency"], vectors["v(rfin)"], f0)
     v_out = rf.at(vectors["frequency"], vectors["v(rfout)"], f0)
-    assert abs(v_in) == pytest.approx(share, rel=1e-6)
+    assert v_in == pytest.approx(v_in_expected, rel=1e-6)
     assert abs(v_out / v_in) == pytest.approx(gain, rel=1e-5)
 
     vectors = read_raw(tmp_path / "noise.raw")
@@ -202,3 +208,20 @@ def test_model_range_pin_selects_the_range(tmp_path, osdi):
     assert highs[1] == pytest.approx(8.0, rel=1e-3)
     assert highs[2] < 3.0
     assert highs[3] < 3.0
+
+
+def test_model_input_at_dc(tmp_path, osdi):
+    # the inductive input of the high range grounds RFIN as L1 does; the low
+    # range's input is its conductance alone
+    output = run_model(tmp_path, osdi, 1.5, 8e9, 1e-3, source_dc=0.1)
+    assert abs(model_bench.echoed(output, "vin_dc")) < 1e-6
+    output = run_model(tmp_path, osdi, 0.0, 8e9, 1e-3, source_dc=0.1)
+    assert model_bench.echoed(output, "vin_dc") == pytest.approx(0.05, rel=1e-6)
+
+
+def test_model_turns_off_without_supply(tmp_path, osdi):
+    output = run_model(tmp_path, osdi, 0.0, 8e9, 1e-3, vdd=0.0)
+    assert abs(model_bench.echoed(output, "idd")) < 1e-9
+    vectors = read_raw(tmp_path / "ac.raw")
+    v_out = rf.at(vectors["frequency"], vectors["v(rfout)"], 8e9)
+    assert abs(v_out) < 1e-6

@@ -79,6 +79,7 @@ cap_cmim. Corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V, -40 C, wcs passives 
 | Input P1dB at 7.875 GHz, high range (model) | -35 min | -24.76 | -26.74 | -21.97 | dBm |
 | Input P1dB at 7.875 GHz, low range (model) | -35 min | -14.38 | -16.97 | -11.65 | dBm |
 | Model against transistors, gain at 7.875 GHz, larger error of the two ranges | 1 max | 0.025 | 0.034 | 0.012 | dB |
+| Model P1dB against the transistors' own, larger error of the two ranges (project row) | 0.5 max | 0.063 | 0.164 | 0.035 | dB |
 
 The input device current is read through L1 with the 50 ohm source connected, which takes about 13 %
 of the emitter's DC current. The kick decays to ngspice's numerical floor within 10 ns, hence the

@@ -26,6 +26,7 @@ the corner. Do not edit by hand.
 | p1db_high | tt | -24.76 | dBm | configured | model |
 | p1db_low | tt | -14.38 | dBm | configured | model |
 | model_agreement | tt | 0.02483 | dB | configured | model |
+| p1db_fit | tt | 0.06316 | dB | configured | model |
 | nf | tt | 3.558 | dB | configured | extracted core |
 | nf_typical | tt | 3.558 | dB | configured | extracted core |
 | mu_high | tt | 2.41 |  | configured | extracted core |

@@ -23,7 +23,7 @@ Runs: `signoff sim signoff/sweeps/lna_sweeps.toml sweep_model --corner CORNER --
 
 | Corner | Range | P1dB, model (dBm) | P1dB, transistors, bisection (dBm) | IIP3, model (dBm) |
 |---|---|---|---|---|
-| tt | high | -24.76 | -24.82 | -15.75 |
+| tt | high | -24.76 | -24.82 | -15.74 |
 | tt | low | -14.39 | -14.40 | -5.37 |
 | slow_cold | high | -26.75 | -26.91 | -17.70 |
 | slow_cold | low | -16.96 | -17.00 | -7.97 |
@@ -40,7 +40,7 @@ estimate. Beyond P1dB the transistors compress faster than the tanh (plot).
 |---|---|---|---|
 | tt | high | -50 | -15.77 |
 | tt | high | -45 | -15.76 |
-| tt | high | -40 | -15.75 |
+| tt | high | -40 | -15.74 |
 | tt | high | -35 | -15.62 |
 | tt | high | -30 | -15.24 |
 | tt | high | -25 | -14.27 |
@@ -60,7 +60,7 @@ estimate. Beyond P1dB the transistors compress faster than the tanh (plot).
 | slow_cold | high | -25 | -15.60 |
 | slow_cold | high | -20 | -13.04 |
 | slow_cold | low | -50 | -7.96 |
-| slow_cold | low | -45 | -7.97 |
+| slow_cold | low | -45 | -7.96 |
 | slow_cold | low | -40 | -7.97 |
 | slow_cold | low | -35 | -7.97 |
 | slow_cold | low | -30 | -7.91 |
@@ -73,7 +73,7 @@ estimate. Beyond P1dB the transistors compress faster than the tanh (plot).
 | fast_hot | high | -30 | -12.71 |
 | fast_hot | high | -25 | -12.13 |
 | fast_hot | high | -20 | -10.73 |
-| fast_hot | low | -50 | -2.65 |
+| fast_hot | low | -50 | -2.66 |
 | fast_hot | low | -45 | -2.65 |
 | fast_hot | low | -40 | -2.65 |
 | fast_hot | low | -35 | -2.65 |
