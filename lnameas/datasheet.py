@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import post, rf, sparams
-from .raw import RawFileError, read_raw
+from .raw import RawFileError, read_raw, read_vectors
 
 CONFIG = "signoff/datasheet/lna_datasheet.toml"
 LIMITS = ("signoff/lna.limits.toml", "signoff/lna.toml")
@@ -255,8 +255,8 @@ def plot_gain_and_match():
     match = axes_of("Input match, extracted core", "frequency (GHz)", "S11 (dB)")
     for corner in CORNERS:
         for tag, file_name, color in (("high", post.AC_FILE_HI, "C0"), ("low", post.AC_FILE_LO, "C1")):
-            vectors = read_raw(run_file("ac", corner, file_name))
-            freq, v_in, v_out = (vectors[k] for k in (post.AC_FREQ, post.AC_IN, post.AC_OUT))
+            freq, v_in, v_out = read_vectors(run_file("ac", corner, file_name),
+                                             post.AC_FREQ, post.AC_IN, post.AC_OUT)
             keep = freq <= 14e9
             label = f"{tag}, {corner}"
             gain[2].plot(freq[keep] / 1e9, rf.gain_db(v_out, v_in)[keep],
@@ -273,10 +273,11 @@ def plot_noise():
     plt, figure, axes = axes_of("Noise figure, high range, extracted core",
                                 "frequency (GHz)", "NF (dB)")
     for corner in CORNERS:
-        vectors = read_raw(run_file("noise", corner, post.NOISE_FILE))
-        nf = rf.nf_db(np.real(vectors[post.NOISE_INOISE]), post.NOISE_R_SOURCE,
+        freq, inoise = read_vectors(run_file("noise", corner, post.NOISE_FILE),
+                                    post.NOISE_FREQ, post.NOISE_INOISE)
+        nf = rf.nf_db(np.real(inoise), post.NOISE_R_SOURCE,
                       post.NOISE_T0, post.NOISE_SOURCE_IN_DECK)
-        axes.plot(vectors[post.NOISE_FREQ] / 1e9, nf, STYLES[corner], color="C0", label=corner)
+        axes.plot(freq / 1e9, nf, STYLES[corner], color="C0", label=corner)
     axes.axvspan(post.BAND[0] / 1e9, post.BAND[1] / 1e9, color="0.9")
     save(plt, figure, axes, "nf.png")
 
@@ -301,8 +302,9 @@ def plot_startup():
     plt, figure, axes = axes_of("Supply current during a 100 us ramp, extracted core",
                                 "time (us)", "IDD (mA)")
     for corner in CORNERS:
-        vectors = read_raw(run_file("startup", corner, post.STARTUP_FILE))
-        axes.plot(vectors[post.STARTUP_TIME] * 1e6, -vectors[post.STARTUP_IDD] * 1e3,
+        time, idd = read_vectors(run_file("startup", corner, post.STARTUP_FILE),
+                                 post.STARTUP_TIME, post.STARTUP_IDD)
+        axes.plot(time * 1e6, -idd * 1e3,
                   STYLES[corner], color="C0", label=corner)
     save(plt, figure, axes, "startup.png")
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import rf
 from .loop_bench import core_text
-from .raw import RawFileError, read_raw
+from .raw import RawFileError, read_vectors
 
 F0 = 7.875e9                  # Hz, where gain and compression are judged
 R_SOURCE = 50.0               # ohm
@@ -241,11 +241,7 @@ def run_deck(folder, name, text):
 
 
 def load(folder, file_name, *names):
-    vectors = read_raw(folder / file_name)
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise ModelBenchError(f"{file_name}: no vector {', '.join(missing)}")
-    return [vectors[name] for name in names]
+    return read_vectors(folder / file_name, *names)
 
 
 def echoed(output, name):

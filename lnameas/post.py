@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import rf, sparams
-from .raw import RawFileError, read_raw
+from .raw import RawFileError, read_vectors
 
 F0 = 7.875e9                  # Hz, centre of the high range
 BAND = (7.375e9, 8.375e9)     # Hz, band of the gain and match figures
@@ -109,14 +109,7 @@ def run_dir():
 
 def load(file_name, *names):
     """The named vectors of a raw file in the run folder, in that order."""
-    path = os.path.join(run_dir(), file_name)
-    vectors = read_raw(path)
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise PostError(
-            f"{path}: no vector {', '.join(repr(n) for n in missing)} "
-            f"(it has {', '.join(sorted(vectors))})")
-    return [vectors[name] for name in names]
+    return read_vectors(os.path.join(run_dir(), file_name), *names)
 
 
 def bench_ac():

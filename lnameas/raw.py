@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-__all__ = ["RawFileError", "read_raw", "write_raw"]
+__all__ = ["RawFileError", "read_raw", "read_vectors", "write_raw"]
 
 
 class RawFileError(ValueError):
@@ -41,6 +41,17 @@ def read_raw(path, rename_repeats=False):
     except OSError as err:
         raise RawFileError(f"{path}: cannot read: {err}") from None
     return _parse(text, path, rename_repeats)
+
+
+def read_vectors(path, *names):
+    """The named vectors of a raw file, in that order; a missing one fails."""
+    vectors = read_raw(path)
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise RawFileError(
+            f"{os.fspath(path)}: no vector {', '.join(repr(n) for n in missing)} "
+            f"(it has {', '.join(sorted(vectors))})")
+    return [vectors[name] for name in names]
 
 
 def _parse(text, path, rename_repeats=False):

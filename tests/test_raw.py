@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lnameas.raw import RawFileError, read_raw, write_raw
+from lnameas.raw import RawFileError, read_raw, read_vectors, write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -176,3 +176,14 @@ def test_repeated_vector_renamed_on_request(tmp_path):
     data = read_raw(_with_repeated_vector(tmp_path), rename_repeats=True)
     np.testing.assert_allclose(data["onoise_m1_flicker"], [3.0, 4.0])
     np.testing.assert_allclose(data["onoise_m1_flicker#2"], [5.0, 6.0])
+
+
+def test_read_vectors_in_the_order_asked(rc_sample):
+    v_out, freq = read_vectors(rc_sample, "v(out)", "frequency")
+    np.testing.assert_allclose(freq, [1e3, 1e4, 1e5, 1e6], rtol=1e-12)
+    np.testing.assert_allclose(v_out, rc_response(freq), rtol=1e-12)
+
+
+def test_read_vectors_refuses_a_missing_one(rc_sample):
+    with pytest.raises(RawFileError, match=r"no vector 'v\(mid\)'"):
+        read_vectors(rc_sample, "frequency", "v(mid)")
