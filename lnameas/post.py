@@ -257,10 +257,11 @@ BENCHES = {
 }
 
 
-def figure_lines(bench):
+def figure_lines(bench, benches=None):
     """The lines 'name = number' of a bench; raises on any failure."""
+    benches = BENCHES if benches is None else benches
     lines = []
-    for name, value in BENCHES[bench]():
+    for name, value in benches[bench]():
         value = complex(value)
         if value.imag != 0 or not math.isfinite(value.real):
             raise PostError(f"{name} is {value}, not a real number")
@@ -268,17 +269,19 @@ def figure_lines(bench):
     return lines
 
 
-def main(argv=None):
+def main(argv=None, benches=None, module="lnameas.post"):
+    """Print one bench's figures; other post modules pass their own table."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m lnameas.post {{{','.join(BENCHES)}}}",
+    benches = BENCHES if benches is None else benches
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python -m {module} {{{','.join(benches)}}}",
               file=sys.stderr)
         return 2
     bench = argv[0]
     try:
-        lines = figure_lines(bench)
+        lines = figure_lines(bench, benches)
     except (PostError, RawFileError, rf.MeasurementError) as err:
-        print(f"lnameas.post {bench}: {err}", file=sys.stderr)
+        print(f"{module} {bench}: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
