@@ -8,8 +8,12 @@ GDS := build/gds/lna_core.gds
 OSDI := build/lna.osdi
 BENCHES := ac noise sp tran startup loop large kick ref model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# benches and configurations run side by side; each signoff call spreads
+# its own corners and samples over the cores it is given
+JOBS ?= $(shell nproc)
+SIM_CORES ?= 2
 
-.PHONY: all gds model results test pytest signoff crossings sweeps touchstone datasheet clean $(addprefix sim-,$(BENCHES))
+.PHONY: all gds model results sims test pytest signoff crossings sweeps touchstone datasheet clean $(addprefix sim-,$(BENCHES)) $(addprefix run-,$(CONFIGS))
 
 all: model results
 
@@ -34,19 +38,24 @@ $(OSDI): model/lna.va
 
 # static pattern rule: make skips implicit-rule search for phony targets
 $(addprefix sim-,$(BENCHES)): sim-%: .venv/stamp $(GDS)
-	signoff sim signoff/lna.toml $* --corner tt
+	signoff sim signoff/lna.toml $* --corner tt -j $(SIM_CORES)
 
-results: $(addprefix sim-,$(BENCHES))
+sims: .venv/stamp $(GDS) $(OSDI)
+	$(MAKE) --no-print-directory -j $(JOBS) --output-sync=target $(addprefix sim-,$(BENCHES))
+
+results: sims
 	$(PYTHON) -m lnameas.results build/signoff doc/results_tt.md
 
 pytest: .venv/stamp
 	$(PYTHON) -m pytest -q tests
 
+# every configuration is run, side by side, and each prints its report whole
 signoff: .venv/stamp $(GDS) $(OSDI)
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(JOBS) --output-sync=target $(addprefix run-,$(CONFIGS))
+
+$(addprefix run-,$(CONFIGS)): run-%:
+	@echo "signoff run $*"
+	signoff run $*
 
 test: pytest signoff
 
