@@ -13,12 +13,11 @@ XQFc VDD C1 RFOUT GND npn13G2 Nx=1
 XQFd VDD C1 RFOUT GND npn13G2 Nx=1
 
 * tail sink, 45 reference areas, 1.34 mA at tt, bases on VB1 through an RC
-XTAIL1 RFOUT VBT tail_emit GND npn13G2 Nx=9
-XTAIL2 RFOUT VBT tail_emit GND npn13G2 Nx=9
-XTAIL3 RFOUT VBT tail_emit GND npn13G2 Nx=9
-XTAIL4 RFOUT VBT tail_emit GND npn13G2 Nx=9
-XTAIL5 RFOUT VBT tail_emit GND npn13G2 Nx=9
-* 1.36 ohm, Q1's emitter drop at 45 times the unit current
-XRTAIL tail_emit GND GND rppd w=147u l=0.5u
+* The emitters go straight to GND like the mirror's reference units.
+XTAIL1 RFOUT VBT GND GND npn13G2 Nx=9
+XTAIL2 RFOUT VBT GND GND npn13G2 Nx=9
+XTAIL3 RFOUT VBT GND GND npn13G2 Nx=9
+XTAIL4 RFOUT VBT GND GND npn13G2 Nx=9
+XTAIL5 RFOUT VBT GND GND npn13G2 Nx=9
 
 .ends buffer

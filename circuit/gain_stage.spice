@@ -20,12 +20,13 @@ XQ1h C1 B1 E1 GND npn13G2 Nx=1
 * Nx = 8 instance gave 14 %.
 * Self-heating is off on these four: with it on, ngspice's operating point
 * at slow_cold fails on their thermal nodes, and they warm by only 0.3 K.
-XQRa IREF VB1 ref_emit GND npn13G2 Nx=1
-XQRb IREF VB1 ref_emit GND npn13G2 Nx=1
-XQRc IREF VB1 ref_emit GND npn13G2 Nx=1
-XQRd IREF VB1 ref_emit GND npn13G2 Nx=1
-* 14.8 ohm, 2 x L1's 7.42 ohm, so the reference sees Q1's emitter drop
-XRER ref_emit GND GND rppd w=16u l=0.64u
+* Their emitters go straight to GND. L1's 1 ohm drops 0.25 mV under Q1,
+* about 1 % of its current, which an rppd of 2 ohm would only mirror at
+* 100 um of width.
+XQRa IREF VB1 GND GND npn13G2 Nx=1
+XQRb IREF VB1 GND GND npn13G2 Nx=1
+XQRc IREF VB1 GND GND npn13G2 Nx=1
+XQRd IREF VB1 GND GND npn13G2 Nx=1
 
 * base damping
 * L2's leakage inductance in Q1's base turns into negative resistance at the

@@ -634,15 +634,13 @@ def draw_bias_mirror(ly, cell, x0, y0):
 BUFFER_QF_NX = 1
 BUFFER_QF_UNITS = 4
 BUFFER_TAIL_NX = [9, 9, 9, 9, 9]
-BUFFER_RTAIL_W = 147.0
-BUFFER_RTAIL_L = "0.5u"
+BUFFER_STRIP_W = 147.0    # the tail rows share the width of the earlier XRTAIL
 
-# XRTAIL's 147 um width does not fit in one piece, so it is drawn as one
-# parallel rppd strip under each tail device, sized by the device's emitter
-# count. Every emitter current then returns straight down to GND, and LVS
-# merges the strips back into the single resistor.
-BUFFER_RTAIL_STRIPS = [round(BUFFER_RTAIL_W * nx / sum(BUFFER_TAIL_NX), 1) for nx in BUFFER_TAIL_NX[:-1]]
-BUFFER_RTAIL_STRIPS.append(round(BUFFER_RTAIL_W - sum(BUFFER_RTAIL_STRIPS), 1))
+# Each tail device sits over a ground strip as wide as its emitter count,
+# where the emitter resistor XRTAIL once was, so every emitter current
+# returns straight down to GND.
+BUFFER_STRIPS = [round(BUFFER_STRIP_W * nx / sum(BUFFER_TAIL_NX), 1) for nx in BUFFER_TAIL_NX[:-1]]
+BUFFER_STRIPS.append(round(BUFFER_STRIP_W - sum(BUFFER_STRIPS), 1))
 
 BUFFER_PAD = 3.0
 BUFFER_COLUMN_X = 10.0
@@ -681,20 +679,20 @@ def draw_buffer(ly, cell, x0, y0):
     rfout_x = BUFFER_WIDTH - 2 * BUFFER_PAD
     ports = {}
 
-    # tail rows, XTAIL1 at the top, each over its own XRTAIL strip
-    for y, nx, strip in zip(rows, BUFFER_TAIL_NX, BUFFER_RTAIL_STRIPS):
+    # tail rows, XTAIL1 at the top, each over its own ground strip
+    for y, nx, strip in zip(rows, BUFFER_TAIL_NX, BUFFER_STRIPS):
         right = BUFFER_COLUMN_X + strip
         q = npn(canvas, nx, snap(BUFFER_COLUMN_X + strip / 2 - (nx - 1) * 0.925), y)
         res_y = y - 4.94
-        canvas.place("rppd", {"w": f"{strip}u", "l": BUFFER_RTAIL_L}, db.DCplxTrans(1, 0, False, BUFFER_COLUMN_X, res_y))
 
-        # tail_emit: emitters down onto the strip's upper contacts
+        # emitters down to the ground strip, in metal where XRTAIL was
         landing = rect("Metal1", BUFFER_COLUMN_X, res_y + 0.63, right, y - 2.7)
+        rect("Metal1", BUFFER_COLUMN_X, res_y - 0.13, right, landing.bottom)
         canvas.cuts("Via1", landing)
         sheet = rect("Metal2", BUFFER_COLUMN_X, landing.bottom, right, q["emitter"].top)
         canvas.cuts("Via2", db.DBox(spine_x, sheet.bottom, spine_x + BUFFER_PAD, sheet.top))
 
-        # GND: the strip's lower contacts and a substrate tie, out to the bus
+        # GND: the strip and a substrate tie, out to the bus
         canvas.place("ptap1", {"w": f"{strip}u", "l": "1u"}, db.DCplxTrans(1, 0, False, BUFFER_COLUMN_X, y - 7.2))
         rect("Metal1", gnd_x, y - 7.3, right, res_y - 0.13)
         stack(db.DBox(gnd_x, y - 7.3, gnd_x + BUFFER_PAD, y - 5.4), "Metal1", "Metal3")
@@ -761,7 +759,7 @@ import klayout.db as db
 
 # device sizes in um, as in circuit/gain_stage.spice
 GAIN_NPN_NX = 1
-GAIN_RER_W, GAIN_RER_L = 16.0, 0.64
+GAIN_RER_W, GAIN_RER_L = 16.0, 0.64    # footprint of the emitter tie
 GAIN_RDMP_W, GAIN_RDMP_L = 2.0, 0.5
 GAIN_CDMP_SIDE = 4.47
 GAIN_CIN_SIDE = 7.0
@@ -917,12 +915,10 @@ def draw_gain_stage(ly, cell, x0, y0):
         box("m3", x - 1.3, GAIN_HEIGHT - 2.6, x + 1.3, GAIN_HEIGHT)
         cuts("via2", x - 0.4, GAIN_HEIGHT - 2.5, x + 0.4, GAIN_HEIGHT - 0.1)
 
-    # reference emitter resistor between the rows, lower end on the ground strip
+    # reference emitters tied to the ground strip between the rows
     rer_x, rer_y = ref_x - GAIN_RER_W / 2, bands[1] + 1.9
-    place("rppd", {"w": _um(GAIN_RER_W), "l": _um(GAIN_RER_L)}, rer_x, rer_y)
-    box("m1", rer_x + 0.02, bands[1] + 0.8, rer_x + GAIN_RER_W - 0.02, rer_y - 0.13)
     rer_top = rer_y + GAIN_RER_L + 0.13
-    box("m1", ref_x - 0.4, rer_top, ref_x + 0.4, rer_top + 0.3)
+    box("m1", rer_x + 0.02, bands[1] + 0.8, rer_x + GAIN_RER_W - 0.02, rer_top + 0.3)
     cuts("via1", ref_x - 0.4, rer_top, ref_x + 0.4, rer_top + 0.3, 0.055)
 
     # ground ring with substrate ties, and the spine along the south edge
