@@ -275,3 +275,37 @@ signoff/lna.toml ac noise sp --corner tt,slow_cold,fast_hot --samples 0``) the r
 so the change was not kept. At slow_cold the wcs MIMs pull the tank's centre down, and the lower
 band edge, not the peak, sets the rejection there. A series trap at 5.8 GHz would need a fourth
 coil, a change of the architecture that this stage does not make.
+
+Coil DC resistance and the ESD zap
+----------------------------------
+
+The first coil models put each coil's whole Q = 10 loss in one series resistor, so L1 also had
+7.42 ohm of DC resistance. The fresh review of the protection plan (design review G1) showed that
+this resistor, not the ESD diodes, set RFIN's swing in a human-body zap: the kit's 2 kV diodes have
+5.7 to 8.3 ohm of series resistance, so L1 kept most of the current and RFIN reached 5 to 6 V with
+any diodes that fit the input. A spiral on TopMetal2 has far less DC resistance than its loss at
+8 GHz, where the skin effect crowds the current.
+
+Every coil is now its DC resistance (L1 1.0, L2 1.5 and L3 1.3 ohm, about 10 mohm/sq over 70 to
+150 squares of TopMetal2), an inner inductance and a skin-effect section (Rx parallel to Lx, corner
+at 1 GHz) in series. The section is sized so that each coil still has its stated inductance and a
+Q of 10 at 7.875 GHz, with 7.41 to 7.43 ohm of loss across the band for L1. Below 100 MHz Lx
+shorts Rx, so the zap sees the DC resistance.
+
+A first try put the remaining loss in a resistor parallel to each inner inductance. The secondary
+carries almost no current, because it only drives Q1's base, so a parallel loss across it loaded
+the transformer where a series loss does not. S11 rose to -12.3, -13.0 and -11.6 dB and the NF to
+3.74, 3.44 and 4.06 dB (tt, slow_cold, fast_hot), so that form was dropped.
+
+The mirror's reference units carried 14.8 ohm of emitter resistance (twice L1's old 7.42 ohm) and
+the buffer's tail 1.36 ohm, so that both saw Q1's emitter drop. With L1 at 1.0 ohm that drop is
+0.25 mV, about 1 % of Q1's current, and an rppd of 2 ohm would need about 100 um of width for its
+contact heads. Both resistors are gone and their emitters go straight to GND (the layout keeps the
+tail's ground strips where XRTAIL was). On the extracted core (``signoff sim signoff/lna.toml ac
+noise sp --corner tt,slow_cold,fast_hot --samples 0``, before the ESD block) the high-range gain
+reads 18.44, 16.83 and 19.17 dB, S11 -14.5, -15.7 and -13.3 dB, the NF 3.59, 3.31 and 3.91 dB and
+the least mu from 0.5 to 100 GHz 1.130, against 18.56, 16.99 and 19.25 dB, -14.2, -15.3 and
+-13.1 dB, 3.56, 3.27 and 3.88 dB and 1.131 before. The helper loop's phase margin is 78.6 to
+81.1 degrees (loop bench, same run). The start-up bench reads Q1's current through L1 with the
+50 ohm source connected, which now takes 1/51 of the emitter current rather than 13 %, so it reads
+236 uA at tt where it read 213 uA.
