@@ -285,10 +285,9 @@ def plot_noise():
 def plot_mu():
     plt, figure, axes = axes_of("Stability factor mu, 50 ohm ports, extracted core",
                                 "frequency (GHz)", "mu")
-    names = ((post.SP_S11, post.SP_S12), (post.SP_S21, post.SP_S22))
     for corner in CORNERS:
-        for tag, file_name, color in (("high", post.SP_FILE_HI, "C0"), ("low", post.SP_FILE_LO, "C1")):
-            network = sparams.network_from_raw(run_file("sp", corner, file_name), post.SP_FREQ, names)
+        for tag, file_name, color in (("high", sparams.SP_FILE_HI, "C0"), ("low", sparams.SP_FILE_LO, "C1")):
+            network = sparams.network_from_raw(run_file("sp", corner, file_name))
             mu = sparams.network_mu(network)
             keep = network.f >= post.SP_BAND[0]
             axes.semilogx(network.f[keep] / 1e9, mu[keep], STYLES[corner], color=color,

@@ -33,11 +33,7 @@ NOISE_T0 = 290.0              # K
 # and the figure holds at every corner temperature.
 NOISE_SOURCE_IN_DECK = False
 
-# sp: two .sp runs with port 1 at RFIN and port 2 at RFOUT.
-SP_FILE_HI = "sp_hi.raw"
-SP_FILE_LO = "sp_lo.raw"
-SP_FREQ = "frequency"
-SP_S11, SP_S12, SP_S21, SP_S22 = "s_1_1", "s_1_2", "s_2_1", "s_2_2"
+# sp: bands of the figures (sparams names the raw files)
 SP_BAND = (0.5e9, 20e9)       # Hz, band of the mu figures
 SP_BAND_WIDE = (0.5e9, 100e9)  # Hz, where the devices still have gain
 SP_BAND_LOW = (1e6, 0.5e9)     # Hz, below the band down to the bias loop
@@ -149,10 +145,9 @@ def bench_noise():
 
 def bench_sp():
     figures = []
-    names = ((SP_S11, SP_S12), (SP_S21, SP_S22))
-    for tag, file_name in (("hi", SP_FILE_HI), ("lo", SP_FILE_LO)):
-        network = sparams.network_from_raw(
-            os.path.join(run_dir(), file_name), SP_FREQ, names)
+    for tag, file_name in (("hi", sparams.SP_FILE_HI),
+                           ("lo", sparams.SP_FILE_LO)):
+        network = sparams.network_from_raw(os.path.join(run_dir(), file_name))
         freq = network.f
         s11, s21 = network.s[:, 0, 0], network.s[:, 1, 0]
         mu = sparams.network_mu(network)

@@ -10,15 +10,21 @@ import skrf
 from . import rf
 from .raw import RawFileError, read_raw
 
-__all__ = ["SparamError", "Z0", "TOUCHSTONE_BAND", "network_from_raw",
+__all__ = ["SparamError", "Z0", "TOUCHSTONE_BAND", "SP_FILE_HI",
+           "SP_FILE_LO", "SP_FREQ", "SP_NAMES", "network_from_raw",
            "network_mu", "cut", "write_s2p", "read_s2p", "touchstone", "main"]
 
 Z0 = 50.0                        # ohm, both ports
 TOUCHSTONE_BAND = (0.5e9, 20e9)  # Hz
+F0 = 7.875e9                     # Hz, where touchstone prints S21
 
-# ngspice's vectors as read_raw names them, in skrf's port order
-RAW_FREQ = "frequency"
-RAW_NAMES = (("s_1_1", "s_1_2"), ("s_2_1", "s_2_2"))
+# sp bench: two runs, port 1 at RFIN and port 2 at RFOUT; the vectors as
+# read_raw names them, in skrf's port order
+SP_FILE_HI = "sp_hi.raw"
+SP_FILE_LO = "sp_lo.raw"
+SP_FREQ = "frequency"
+SP_S11, SP_S12, SP_S21, SP_S22 = "s_1_1", "s_1_2", "s_2_1", "s_2_2"
+SP_NAMES = ((SP_S11, SP_S12), (SP_S21, SP_S22))
 
 _EDGE_RTOL = 1e-9
 _NUMBER_OF_FREQUENCIES = re.compile(
@@ -48,7 +54,7 @@ def _network(freq, s, name=None, comments=None):
                         s=s, z0=Z0, name=name, comments=comments)
 
 
-def network_from_raw(path, freq_name=RAW_FREQ, names=RAW_NAMES):
+def network_from_raw(path, freq_name=SP_FREQ, names=SP_NAMES):
     """The two-port in an ngspice ASCII raw file of an sp analysis.
 
     names gives the vector of each S-parameter as rows and columns of the
@@ -205,30 +211,25 @@ def read_s2p(path):
 def touchstone(out_dir, run_dirs, stream=None):
     """Write lna_<run>_<range>.s2p for each run folder of the sp bench,
     where <run> is the folder's name, and read each file back."""
-    # post imports this module, so it is imported here, at run time
-    from . import post
-
     stream = sys.stdout if stream is None else stream
 
     os.makedirs(out_dir, exist_ok=True)
-    names = ((post.SP_S11, post.SP_S12), (post.SP_S21, post.SP_S22))
     written = []
     for run_dir in run_dirs:
         run = os.path.basename(os.path.normpath(run_dir))
-        for range_name, file_name in (("high", post.SP_FILE_HI),
-                                      ("low", post.SP_FILE_LO)):
-            network = network_from_raw(os.path.join(run_dir, file_name),
-                                       post.SP_FREQ, names)
+        for range_name, file_name in (("high", SP_FILE_HI),
+                                      ("low", SP_FILE_LO)):
+            network = network_from_raw(os.path.join(run_dir, file_name))
             path = os.path.join(out_dir, f"lna_{run}_{range_name}.s2p")
             write_s2p(network, path,
                       comment=f"LNA {range_name} range at {run}, extracted "
                               f"core, from {file_name} of the sp bench")
 
             back = read_s2p(path)
-            s21 = rf.at(back.f, back.s[:, 1, 0], post.F0)
+            s21 = rf.at(back.f, back.s[:, 1, 0], F0)
             s21_db = float(rf.gain_db(s21, 1.0))
             print(f"{path}: {len(back.f)} points, S21 = {s21_db:.3f} dB at "
-                  f"{post.F0 / 1e9:g} GHz", file=stream)
+                  f"{F0 / 1e9:g} GHz", file=stream)
             written.append(path)
     return written
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lnameas import post
+from lnameas import post, sparams
 from lnameas.raw import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -279,9 +279,9 @@ def sp_files(folder, dips):
         s11[np.argmin(abs(SP_FREQ - 30e9))] = 0.8j
         s11[np.argmin(abs(SP_FREQ - 10e9))] = 0.95j
         write_raw(Path(folder) / f"sp_{tag}.raw",
-                  {"frequency": SP_FREQ, post.SP_S11: s11,
-                   post.SP_S12: zero, post.SP_S21: zero + 4.0,
-                   post.SP_S22: np.exp(0.5j) / mu})
+                  {"frequency": SP_FREQ, sparams.SP_S11: s11,
+                   sparams.SP_S12: zero, sparams.SP_S21: zero + 4.0,
+                   sparams.SP_S22: np.exp(0.5j) / mu})
 
 
 @pytest.mark.parametrize("main_dip", [1.15, 1.35])
@@ -310,9 +310,9 @@ def test_sp_sweep_short_of_100ghz_fails(tmp_path):
         lines = path.read_text()
         keep = SP_FREQ <= 50e9
         zero = np.zeros(keep.sum(), dtype=complex)
-        write_raw(path, {"frequency": SP_FREQ[keep], post.SP_S11: zero,
-                         post.SP_S12: zero, post.SP_S21: zero + 1,
-                         post.SP_S22: zero + 0.5})
+        write_raw(path, {"frequency": SP_FREQ[keep], sparams.SP_S11: zero,
+                         sparams.SP_S12: zero, sparams.SP_S21: zero + 1,
+                         sparams.SP_S22: zero + 0.5})
     assert_fails("sp", tmp_path, "does not cover")
 
 
