@@ -64,15 +64,16 @@ sweeps: .venv/stamp $(GDS)
 datasheet: .venv/stamp $(GDS)
 	$(PYTHON) -m lnameas.datasheet
 
-# outside CI: Touchstone files of both ranges, 50 ohm, 0.5 to 20 GHz, one
-# corner at a time because every sim of the bench empties its run folders
-TOUCHSTONE_CORNERS := tt slow_cold fast_hot
+# outside CI: Touchstone files of both ranges, 50 ohm, linear from 0.1 to
+# 40 GHz, from the sp_grid bench (no row reads it, so CI never runs it). One
+# corner at a time because every sim of a bench empties its run folders.
+VIEW_CORNERS := tt slow_cold fast_hot
 
 touchstone: .venv/stamp $(GDS)
-	@for corner in $(TOUCHSTONE_CORNERS); do \
-	    signoff sim signoff/lna.toml sp --corner $$corner --samples 0 || exit 1; \
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim signoff/lna.toml sp_grid --corner $$corner --samples 0 || exit 1; \
 	    $(PYTHON) -m lnameas.sparams touchstone build/touchstone \
-	        build/signoff/lna.sim.sp/spec/sp/$$corner || exit 1; \
+	        build/signoff/lna.sim.sp_grid/spec/sp_grid/$$corner || exit 1; \
 	done
 
 clean:

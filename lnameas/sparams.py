@@ -1,4 +1,5 @@
-"""The sp bench's S-parameters as scikit-rf networks and Touchstone files."""
+"""S-parameters of the sp and sp_grid benches as scikit-rf networks and
+Touchstone files."""
 
 import os
 import re
@@ -10,12 +11,15 @@ import skrf
 from . import rf
 from .raw import RawFileError, read_raw
 
-__all__ = ["SparamError", "Z0", "TOUCHSTONE_BAND", "SP_FILE_HI",
-           "SP_FILE_LO", "SP_FREQ", "SP_NAMES", "network_from_raw",
-           "network_mu", "cut", "write_s2p", "read_s2p", "touchstone", "main"]
+__all__ = ["SparamError", "Z0", "TOUCHSTONE_BAND", "BAND", "BAND_POINTS",
+           "SP_FILE_HI", "SP_FILE_LO", "SP_FREQ", "SP_NAMES", "GRID_FILE_HI",
+           "GRID_FILE_LO", "network_from_raw", "network_mu", "cut",
+           "check_grid", "write_s2p", "read_s2p", "touchstone", "main"]
 
 Z0 = 50.0                        # ohm, both ports
-TOUCHSTONE_BAND = (0.5e9, 20e9)  # Hz
+TOUCHSTONE_BAND = (0.1e9, 40e9)  # Hz, ends of the written files
+BAND = (7.375e9, 8.375e9)        # Hz, the LNA's band
+BAND_POINTS = 20                 # least points of a written file in BAND
 F0 = 7.875e9                     # Hz, where touchstone prints S21
 
 # sp bench: two runs, port 1 at RFIN and port 2 at RFOUT; the vectors as
@@ -26,7 +30,13 @@ SP_FREQ = "frequency"
 SP_S11, SP_S12, SP_S21, SP_S22 = "s_1_1", "s_1_2", "s_2_1", "s_2_2"
 SP_NAMES = ((SP_S11, SP_S12), (SP_S21, SP_S22))
 
+# sp_grid bench: the same ports and vectors on the Touchstone files' linear
+# grid
+GRID_FILE_HI = "sp_grid_hi.raw"
+GRID_FILE_LO = "sp_grid_lo.raw"
+
 _EDGE_RTOL = 1e-9
+_STEP_RTOL = 1e-6
 _NUMBER_OF_FREQUENCIES = re.compile(
     r"^\[number of frequencies\]\s+(\S+)\s*$")
 
@@ -104,6 +114,34 @@ def cut(network, f_lo, f_hi):
             f"{f_hi:.6g} Hz")
     return _network(freq[keep], network.s[keep], name=network.name,
                     comments=network.comments)
+
+
+def check_grid(network, ends=TOUCHSTONE_BAND, band=BAND, least=BAND_POINTS):
+    """The number of points in band of a linear grid from ends[0] to
+    ends[1], refused unless it is at least least."""
+    freq = network.f
+    label = network.name or "network"
+    if freq.size < 2:
+        raise SparamError(f"{label}: {freq.size} points are no grid")
+    if (abs(freq[0] - ends[0]) > _EDGE_RTOL * ends[0]
+            or abs(freq[-1] - ends[1]) > _EDGE_RTOL * ends[1]):
+        raise SparamError(
+            f"{label}: grid {freq[0]:.6g}..{freq[-1]:.6g} Hz does not end "
+            f"at {ends[0]:.6g} and {ends[1]:.6g} Hz")
+
+    steps = np.diff(freq)
+    step = (freq[-1] - freq[0]) / (freq.size - 1)
+    if np.max(np.abs(steps - step)) > _STEP_RTOL * step:
+        raise SparamError(f"{label}: grid is not linear")
+
+    slack_lo, slack_hi = _EDGE_RTOL * band[0], _EDGE_RTOL * band[1]
+    count = int(np.count_nonzero((freq >= band[0] - slack_lo)
+                                 & (freq <= band[1] + slack_hi)))
+    if count < least:
+        raise SparamError(
+            f"{label}: {count} points from {band[0]:.6g} to {band[1]:.6g} "
+            f"Hz, fewer than {least}")
+    return count
 
 
 def write_s2p(network, path, band=TOUCHSTONE_BAND, comment=None):
@@ -209,7 +247,7 @@ def read_s2p(path):
 
 
 def touchstone(out_dir, run_dirs, stream=None):
-    """Write lna_<run>_<range>.s2p for each run folder of the sp bench,
+    """Write lna_<run>_<range>.s2p for each run folder of the sp_grid bench,
     where <run> is the folder's name, and read each file back."""
     stream = sys.stdout if stream is None else stream
 
@@ -217,19 +255,21 @@ def touchstone(out_dir, run_dirs, stream=None):
     written = []
     for run_dir in run_dirs:
         run = os.path.basename(os.path.normpath(run_dir))
-        for range_name, file_name in (("high", SP_FILE_HI),
-                                      ("low", SP_FILE_LO)):
+        for range_name, file_name in (("high", GRID_FILE_HI),
+                                      ("low", GRID_FILE_LO)):
             network = network_from_raw(os.path.join(run_dir, file_name))
+            check_grid(network)
             path = os.path.join(out_dir, f"lna_{run}_{range_name}.s2p")
             write_s2p(network, path,
                       comment=f"LNA {range_name} range at {run}, extracted "
-                              f"core, from {file_name} of the sp bench")
+                              f"core, from {file_name} of the sp_grid bench")
 
             back = read_s2p(path)
+            in_band = check_grid(back)
             s21 = rf.at(back.f, back.s[:, 1, 0], F0)
             s21_db = float(rf.gain_db(s21, 1.0))
-            print(f"{path}: {len(back.f)} points, S21 = {s21_db:.3f} dB at "
-                  f"{F0 / 1e9:g} GHz", file=stream)
+            print(f"{path}: {len(back.f)} points, {in_band} in the band, "
+                  f"S21 = {s21_db:.3f} dB at {F0 / 1e9:g} GHz", file=stream)
             written.append(path)
     return written
 

@@ -39,6 +39,14 @@ def twoport(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="module")
+def twoport_grid(tmp_path_factory):
+    """sp_grid_hi.raw and sp_grid_lo.raw of tests/cases/twoport_sp_grid.sp."""
+    folder = tmp_path_factory.mktemp("twoport_sp_grid")
+    run_ngspice(CASES / "twoport_sp_grid.sp", folder)
+    return folder
+
+
 def twoport_y(r_in=100.0, r_f=2e3, gm=0.1, r_out=200.0):
     """Admittance matrix in the comment of tests/cases/twoport_sp.sp."""
     return np.array([[1 / r_in + 1 / r_f, -1 / r_f],
@@ -145,7 +153,8 @@ def test_twoport_matches_its_admittance_matrix(twoport, f0):
 def test_touchstone_round_trip(twoport, tmp_path):
     network = sparams.network_from_raw(twoport / "sp_hi.raw")
     path = tmp_path / "lna_tt_high.s2p"
-    sparams.write_s2p(network, path, comment="two-port of the tests")
+    sparams.write_s2p(network, path, band=(0.5e9, 20e9),
+                      comment="two-port of the tests")
     back = sparams.read_s2p(path)
 
     inside = (network.f >= 0.5e9) & (network.f <= 20e9)
@@ -163,13 +172,13 @@ def test_touchstone_round_trip(twoport, tmp_path):
 
 
 def test_touchstone_keeps_the_band_edges_on_points(tmp_path):
-    media = DefinedGammaZ0(skrf.Frequency(0.5, 20, 40, unit="GHz"), z0=50)
+    media = DefinedGammaZ0(skrf.Frequency(0.1, 40, 1597, unit="GHz"), z0=50)
     path = tmp_path / "pad.s2p"
     sparams.write_s2p(media.attenuator(-6, db=True), path)
     back = sparams.read_s2p(path)
-    assert len(back.f) == 40
-    assert back.f[0] == pytest.approx(0.5e9) and back.f[-1] == pytest.approx(
-        20e9)
+    assert len(back.f) == 1597
+    assert back.f[0] == pytest.approx(0.1e9) and back.f[-1] == pytest.approx(
+        40e9)
     np.testing.assert_allclose(rf.gain_db(back.s[:, 1, 0], 1.0), -6.0,
                                atol=1e-9)
 
@@ -184,7 +193,7 @@ def test_touchstone_band_not_covered_fails(tmp_path):
 def _damaged(twoport, tmp_path, damage):
     network = sparams.network_from_raw(twoport / "sp_hi.raw")
     path = tmp_path / "lna_tt_high.s2p"
-    sparams.write_s2p(network, path)
+    sparams.write_s2p(network, path, band=(0.5e9, 20e9))
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(damage(lines)))
     return path
@@ -243,6 +252,73 @@ def test_missing_touchstone_fails(tmp_path):
         sparams.read_s2p(tmp_path / "lna_tt_high.s2p")
 
 
+# the Touchstone grid
+
+def pad_on(freq):
+    media = DefinedGammaZ0(skrf.Frequency.from_f(freq, unit="Hz"), z0=50)
+    return media.attenuator(-6, db=True)
+
+
+def test_grid_of_the_sp_grid_bench(twoport_grid):
+    for file_name in ("sp_grid_hi.raw", "sp_grid_lo.raw"):
+        network = sparams.network_from_raw(twoport_grid / file_name)
+        assert len(network.f) == 1597
+        assert network.f[0] == pytest.approx(0.1e9, rel=1e-12)
+        assert network.f[-1] == pytest.approx(40e9, rel=1e-12)
+        assert sparams.check_grid(network) == 41
+
+
+def test_grid_band_count_at_its_limit():
+    pad = pad_on(np.linspace(0.1e9, 40e9, 1597))
+    assert sparams.check_grid(pad, least=41) == 41
+    with pytest.raises(SparamError, match="41 points .* fewer than 42"):
+        sparams.check_grid(pad, least=42)
+
+
+def test_coarse_grid_fails():
+    # 50 MHz steps from 0.1 GHz put the band edges between points
+    pad = pad_on(np.linspace(0.1e9, 40e9, 799))
+    assert sparams.check_grid(pad) == 20
+    pad = pad_on(np.linspace(0.1e9, 40e9, 400))
+    with pytest.raises(SparamError, match="10 points .* fewer than 20"):
+        sparams.check_grid(pad)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e9, 40e9), (0.1e9, 20e9),
+                                         (0.1e9, 41e9), (1e6, 40e9)])
+def test_grid_with_other_ends_fails(start, stop):
+    with pytest.raises(SparamError, match="does not end at"):
+        sparams.check_grid(pad_on(np.linspace(start, stop, 1597)))
+
+
+def test_log_grid_fails(twoport):
+    pad = pad_on(np.logspace(8, np.log10(40e9), 1597))
+    with pytest.raises(SparamError, match="not linear"):
+        sparams.check_grid(pad)
+
+    # the sp bench's own grid, cut to the ends, is refused too
+    network = sparams.cut(sparams.network_from_raw(twoport / "sp_hi.raw"),
+                          0.1e9, 40e9)
+    with pytest.raises(SparamError):
+        sparams.check_grid(network)
+
+
+def test_grid_round_trip(twoport_grid, tmp_path):
+    network = sparams.network_from_raw(twoport_grid / "sp_grid_hi.raw")
+    path = tmp_path / "lna_tt_high.s2p"
+    sparams.write_s2p(network, path)
+    back = sparams.read_s2p(path)
+    assert "[Number of Frequencies] 1597" in path.read_text()
+    np.testing.assert_allclose(back.f, network.f, rtol=1e-15)
+    np.testing.assert_allclose(back.s, network.s, rtol=1e-15, atol=0)
+    assert sparams.check_grid(back) == 41
+
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-4] + ["[End]\n"]))
+    with pytest.raises(SparamError, match="promises 1597 points"):
+        sparams.read_s2p(path)
+
+
 # damaged raw files
 
 def test_truncated_raw_fails(twoport, tmp_path):
@@ -291,11 +367,11 @@ def run_touchstone(*args):
         timeout=60)
 
 
-def test_command_line(twoport, tmp_path):
+def test_command_line(twoport_grid, tmp_path):
     run = tmp_path / "tt"
     run.mkdir()
-    for name in ("sp_hi.raw", "sp_lo.raw"):
-        (run / name).write_bytes((twoport / name).read_bytes())
+    for name in ("sp_grid_hi.raw", "sp_grid_lo.raw"):
+        (run / name).write_bytes((twoport_grid / name).read_bytes())
     out = tmp_path / "touchstone"
     proc = run_touchstone(out, run)
     assert proc.returncode == 0, proc.stderr
@@ -306,20 +382,35 @@ def test_command_line(twoport, tmp_path):
     assert len(lines) == 2
     for line, file_name, s21 in zip(lines, ("lna_tt_high", "lna_tt_low"),
                                     (s[1, 0], s[0, 1])):
-        assert line.startswith(str(out / file_name) + ".s2p: 17 points")
+        assert line.startswith(str(out / file_name)
+                               + ".s2p: 1597 points, 41 in the band")
         assert f"S21 = {20 * np.log10(abs(s21)):.3f} dB" in line
     high = sparams.read_s2p(out / "lna_tt_high.s2p")
     low = sparams.read_s2p(out / "lna_tt_low.s2p")
     np.testing.assert_allclose(high.s[:, 1, 0], low.s[:, 0, 1], rtol=1e-9)
 
 
-def test_command_line_missing_range_fails(twoport, tmp_path):
+def test_command_line_missing_range_fails(twoport_grid, tmp_path):
     run = tmp_path / "tt"
     run.mkdir()
-    (run / "sp_hi.raw").write_bytes((twoport / "sp_hi.raw").read_bytes())
+    (run / "sp_grid_hi.raw").write_bytes(
+        (twoport_grid / "sp_grid_hi.raw").read_bytes())
     proc = run_touchstone(tmp_path / "touchstone", run)
     assert proc.returncode == 1
-    assert "sp_lo.raw: no such raw file" in proc.stderr
+    assert "sp_grid_lo.raw: no such raw file" in proc.stderr
+
+
+def test_command_line_refuses_the_sp_bench(twoport, tmp_path):
+    run = tmp_path / "tt"
+    run.mkdir()
+    for tag in ("hi", "lo"):
+        (run / f"sp_grid_{tag}.raw").write_bytes(
+            (twoport / f"sp_{tag}.raw").read_bytes())
+    out = tmp_path / "touchstone"
+    proc = run_touchstone(out, run)
+    assert proc.returncode == 1
+    assert "does not end at" in proc.stderr
+    assert not out.exists() or not os.listdir(out)
 
 
 def test_command_line_usage(tmp_path):
