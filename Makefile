@@ -9,7 +9,7 @@ OSDI := build/lna.osdi
 BENCHES := ac noise sp tran startup loop large kick ref model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gds model results test pytest signoff crossings sweeps touchstone datasheet clean $(addprefix sim-,$(BENCHES))
+.PHONY: all gds model results test pytest signoff crossings sweeps touchstone cards datasheet clean $(addprefix sim-,$(BENCHES))
 
 all: model results
 
@@ -74,6 +74,15 @@ touchstone: .venv/stamp $(GDS)
 	    signoff sim signoff/lna.toml sp_grid --corner $$corner --samples 0 || exit 1; \
 	    $(PYTHON) -m lnameas.sparams touchstone build/touchstone \
 	        build/signoff/lna.sim.sp_grid/spec/sp_grid/$$corner || exit 1; \
+	done
+
+# outside CI: the model card of each corner, fitted by the model bench to the
+# extracted core, committed as model/lna_CORNER.spice
+cards: .venv/stamp $(GDS)
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim signoff/lna.toml model --corner $$corner --samples 0 || exit 1; \
+	    $(PYTHON) -m lnameas.cards $$corner \
+	        build/signoff/lna.sim.model/spec/model/$$corner model/lna_$$corner.spice || exit 1; \
 	done
 
 clean:
