@@ -217,16 +217,49 @@ Views for system simulation
    * - View
      - How to get it
    * - Behavioural model
-     - ``model/lna.va`` for OpenVAF; ``make model`` writes ``build/lna.osdi``. Load it with
-       ``pre_osdi`` and instantiate ``N1 RFIN RFOUT VDD GND RANGE lna_model``. The model bench
-       writes the ``.model lna_model lna ...`` card of each corner into its run folder
-       (``lna_model.spice``).
+     - ``model/lna.va`` for OpenVAF, compiled to ``build/lna.osdi`` by ``make model``. The model
+       card of each corner is committed as ``model/lna_tt.spice``, ``model/lna_slow_cold.spice``
+       and ``model/lna_fast_hot.spice``. ``make cards`` writes them again from the model bench on
+       the extracted core (``signoff sim signoff/lna.toml model --corner CORNER --samples 0``).
    * - S-parameters
      - ``make touchstone`` writes ``build/touchstone/lna_CORNER_RANGE.s2p`` (Touchstone 2.0, 50 ohm,
-       0.5 to 20 GHz, both ranges, tt, slow_cold and fast_hot) from the sp bench on the extracted
-       core. Port 2 is RFOUT into 50 ohm behind a DC block, without the sampler.
+       both ranges, tt, slow_cold and fast_hot) from the sp_grid bench on the extracted core. The
+       grid is linear from 0.1 to 40 GHz in 25 MHz steps, so the band holds 41 points and mu and
+       group delay can be read from the files. Port 2 is RFOUT into 50 ohm behind a DC block,
+       without the sampler.
    * - Transistor level
      - ``circuit/lna.spice`` with the extracted core from ``signoff run signoff/lna_core.toml``.
+
+A deck needs three lines for the model: ``pre_osdi`` loads the compiled model, ``.include`` reads
+the card of one corner, and an N instance places it with the pins RFIN, RFOUT, VDD, GND and RANGE.
+The example below prints the high range's gain into the sampler at tt. Save it as ``example.sp`` and
+run it in a folder of its own with the model compiled next to it:
+
+.. code-block:: none
+
+   mkdir -p build/example && cd build/example
+   openvaf ../../model/lna.va -o lna.osdi
+   cp ../../model/lna_tt.spice .
+   ngspice -b example.sp
+
+.. code-block:: none
+
+   LNA model at tt, high range, gain into the sampler at 7.875 GHz
+   .include lna_tt.spice
+   N1 rfin rfout vdd 0 vdd lna_model
+   VDD vdd 0 1.5
+   VIN rfin 0 dc 0 ac 1
+   RL rfout mid 100
+   CL mid 0 200f
+   .control
+   pre_osdi lna.osdi
+   ac lin 1 7.875g 7.875g
+   print vdb(rfout)
+   .endc
+   .end
+
+It prints ``vdb(rfout) = 1.857134e+01``, the model's 18.57 dB. The model bench reads 18.56 dB with
+the kit's rppd and MIM as the sampler in place of the ideal ones here.
 
 The model holds, for each range, the transistors' input admittance at 7.875 GHz (a conductance
 with a capacitor or an inductor), a second-order band-pass built with ``ddt``, a white input noise
