@@ -1,4 +1,4 @@
-"""Model card of a corner from the model bench: python -m lnameas.cards CORNER RUN_DIR OUT_FILE."""
+"""Model cards from the model bench: python -m lnameas.cards CORNER RUN_DIR OUT_FILE."""
 
 import math
 import re
@@ -52,8 +52,10 @@ def parse_card(text, path):
     parameters = {}
     for word in words[3:]:
         name, equals, value = word.partition("=")
-        if not equals or not name or name in parameters:
+        if not equals or not name:
             raise CardError(f"{path}: {word!r} is not one name=value")
+        if name in parameters:
+            raise CardError(f"{path}: {name} is given twice")
         try:
             number = float(value)
         except ValueError:

@@ -117,6 +117,8 @@ def without(name):
      "q_lo is nan"),
     (model_bench.model_card(KNOWN).replace("rout=27.25", "rout 27.25"),
      "'rout' is not one name=value"),
+    (model_bench.model_card(KNOWN).replace("\n", " q_hi=5\n"),
+     "q_hi is given twice"),
     (model_bench.model_card(KNOWN) * 2, "2 card lines"),
     ("", "0 card lines"),
     (model_bench.model_card(KNOWN).replace("lna_model lna", "lna_model npn"),
