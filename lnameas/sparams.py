@@ -118,7 +118,8 @@ def cut(network, f_lo, f_hi):
 
 def check_grid(network, ends=TOUCHSTONE_BAND, band=BAND, least=BAND_POINTS):
     """The number of points in band of a linear grid from ends[0] to
-    ends[1], refused unless it is at least least."""
+    ends[1]. Other ends, uneven steps or fewer than least points in band
+    are refused."""
     freq = network.f
     label = network.name or "network"
     if freq.size < 2:
