@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 SIM_CORES ?= 2
 
-.PHONY: all gds model results sims test pytest signoff crossings sweeps touchstone datasheet clean $(addprefix sim-,$(BENCHES)) $(addprefix run-,$(CONFIGS))
+.PHONY: all gds model results sims test pytest signoff crossings sweeps touchstone cards datasheet clean $(addprefix sim-,$(BENCHES)) $(addprefix run-,$(CONFIGS))
 
 all: model results
 
@@ -73,15 +73,25 @@ sweeps: .venv/stamp $(GDS)
 datasheet: .venv/stamp $(GDS)
 	$(PYTHON) -m lnameas.datasheet
 
-# outside CI: Touchstone files of both ranges, 50 ohm, 0.5 to 20 GHz, one
-# corner at a time because every sim of the bench empties its run folders
-TOUCHSTONE_CORNERS := tt slow_cold fast_hot
+# outside CI: Touchstone files of both ranges, 50 ohm, linear from 0.1 to
+# 40 GHz, from the sp_grid bench (no row reads it, so CI never runs it). One
+# corner at a time because every sim of a bench empties its run folders.
+VIEW_CORNERS := tt slow_cold fast_hot
 
 touchstone: .venv/stamp $(GDS)
-	@for corner in $(TOUCHSTONE_CORNERS); do \
-	    signoff sim signoff/lna.toml sp --corner $$corner --samples 0 || exit 1; \
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim signoff/lna.toml sp_grid --corner $$corner --samples 0 || exit 1; \
 	    $(PYTHON) -m lnameas.sparams touchstone build/touchstone \
-	        build/signoff/lna.sim.sp/spec/sp/$$corner || exit 1; \
+	        build/signoff/lna.sim.sp_grid/spec/sp_grid/$$corner || exit 1; \
+	done
+
+# outside CI: the model card of each corner, fitted by the model bench to the
+# extracted core, committed as model/lna_CORNER.spice
+cards: .venv/stamp $(GDS)
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim signoff/lna.toml model --corner $$corner --samples 0 || exit 1; \
+	    $(PYTHON) -m lnameas.cards $$corner \
+	        build/signoff/lna.sim.model/spec/model/$$corner model/lna_$$corner.spice || exit 1; \
 	done
 
 clean:
