@@ -37,7 +37,7 @@ XRDMP B1 damp_mid GND rppd w=2u l=0.5u
 XCDMP damp_mid GND cap_cmim w=4.47u l=4.47u
 
 * input tuning, 75 fF, resonates L1 with Q1 emitter capacitance at 7.875 GHz
-XCIN E1 GND cap_cmim w=7u l=7u
+XCIN E1 GND cap_cmim w=3.7u l=3.7u
 
 * tank capacitor, 66 fF, makes up L3 = 2 nH to about 200 fF with the drawn
 * core's parasitics and the switch's drain
