@@ -1,0 +1,187 @@
+"""Post script of the ESD bench: python -m lnameas.esd esd."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import post, rf
+from .raw import read_raw
+
+# zaps: tag, zapped pin, reference pin, polarity; one raw file each
+ZAPS = (
+    ("rfin_pos", "rfin", "gnd", 1),
+    ("rfin_neg", "rfin", "gnd", -1),
+    ("rfin_vdd_pos", "rfin", "vdd", 1),
+    ("rfin_vdd_neg", "rfin", "vdd", -1),
+    ("vdd_pos", "vdd", "gnd", 1),
+    ("vdd_neg", "vdd", "gnd", -1),
+)
+GROUPS = (
+    ("rfin_zaps", ("rfin_pos", "rfin_neg", "rfin_vdd_pos", "rfin_vdd_neg")),
+    ("vdd_zaps", ("vdd_pos", "vdd_neg")),
+)
+FILE = "esd_{}.raw"
+TIME = "time"
+ZAP_CURRENT = "i(lhbm)"
+TESTER = "v(tester)"
+T_STOP = 1e-6                 # s, the deck's run length
+PULSE_LEFT = 0.01             # largest share of the peak current at T_STOP
+REFERENCE_V = 0.05            # V, reference pin against the tester's ground
+
+# nets by their schematic path under the LNA; the IP's ground is node 0
+NETS = {
+    "rfin": "v(rfin)",
+    "vdd": "v(vdd)",
+    "range": "v(range)",
+    "b1": "v(xlna.b1)",
+    "vb1": "v(xlna.vb1)",
+    "c1": "v(xlna.c1)",
+    "iref": "v(xlna.xcore.iref)",
+    "esd.rc": "v(xlna.xesd.rc)",
+    "esd.trig": "v(xlna.xesd.trig)",
+}
+# Inner nets of the core: the extracted netlist is flat and writes x1/n as
+# x1_n, so each is found under exactly one of two names.
+CORE_NETS = ("xref.gate", "xref.base", "xref.kick", "xmir.helper_drain",
+             "xgain.gate", "xgain.shunt_top", "xgain.shunt_bot")
+
+# every hv MOS of the IP: instance, gate, source, drain
+HV_MOS = (
+    ("xref.xp1", "xref.gate", "vdd", "xref.base"),
+    ("xref.xp2", "xref.gate", "vdd", "xref.gate"),
+    ("xref.xp3", "xref.gate", "vdd", "iref"),
+    ("xref.xs3", "gnd", "vdd", "xref.kick"),
+    ("xref.xs2", "xref.base", "gnd", "xref.kick"),
+    ("xref.xs1", "xref.kick", "gnd", "xref.gate"),
+    ("xmir.xmn", "iref", "gnd", "xmir.helper_drain"),
+    ("xmir.xmp", "xmir.helper_drain", "vdd", "vb1"),
+    ("xgain.xinvp", "range", "vdd", "xgain.gate"),
+    ("xgain.xinvn", "range", "gnd", "xgain.gate"),
+    ("xgain.xsw", "xgain.gate", "xgain.shunt_bot", "xgain.shunt_top"),
+    ("xesd.xtp", "esd.rc", "vdd", "esd.trig"),
+    ("xesd.xtn", "esd.rc", "gnd", "esd.trig"),
+    ("xesd.xmc", "esd.trig", "gnd", "vdd"),
+)
+
+# per-zap figures that the groups take the worst of
+GROUP_FIGURES = ("q1_vbe_rev_v", "q1_vce_v", "q1_vcb_v", "gate_v", "vdd_v",
+                 "diode_gnd_rev_v", "diode_vdd_rev_v", "vb1_v")
+
+
+def core_names(net):
+    """The two names of a core net: schematic, extracted."""
+    return (f"v(xlna.xcore.{net})", f"v(xlna.xcore.{net.replace('.', '_')})")
+
+
+def load_nets(file_name):
+    """time, zap current, tester's ground and net -> waveform; 'gnd' is zero."""
+    required = (TIME, ZAP_CURRENT, TESTER) + tuple(NETS.values())
+    vectors = dict(zip(required, post.load(file_name, *required)))
+    t = vectors[TIME]
+    nets = {net: vectors[name] for net, name in NETS.items()}
+    nets["gnd"] = np.zeros_like(t)
+    present = read_raw(os.path.join(post.run_dir(), file_name))
+    for net in CORE_NETS:
+        found = [name for name in core_names(net) if name in present]
+        if len(found) != 1:
+            raise post.PostError(
+                f"{file_name}: net {net} found as {found or 'neither'} of "
+                f"{', '.join(core_names(net))}")
+        nets[net] = present[found[0]]
+    return t, vectors[ZAP_CURRENT], vectors[TESTER], nets
+
+
+def whole_run_peak(t, values):
+    return rf.peak(t, values, t[0], t[-1])
+
+
+def check_zap(tag, pin, reference, polarity, t, current, tester, nets):
+    """Refuse a run that stopped early, a zap of the wrong sign or pin, or
+    a reference pin that is not on the tester's ground."""
+    file_name = FILE.format(tag)
+    if t[-1] < T_STOP * (1 - 1e-6):
+        raise post.PostError(
+            f"{file_name}: the run stops at {t[-1] * 1e9:.4g} ns, short of "
+            f"{T_STOP * 1e9:.4g} ns")
+    at_peak = int(np.argmax(np.abs(current)))
+    if np.sign(current[at_peak]) != polarity:
+        raise post.PostError(
+            f"{file_name}: the zap current peaks at {current[at_peak]:.4g} A, "
+            f"not of sign {polarity:+d}")
+    if abs(current[-1]) > PULSE_LEFT * abs(current[at_peak]):
+        raise post.PostError(
+            f"{file_name}: {abs(current[-1]):.4g} A still flows at the end "
+            f"of the run")
+    pin_voltage = nets[pin][at_peak] - nets[reference][at_peak]
+    if polarity * pin_voltage <= 0:
+        raise post.PostError(
+            f"{file_name}: {pin} stands at {pin_voltage:.4g} V against "
+            f"{reference} at the current's peak")
+    off = np.max(np.abs(nets[reference] - tester))
+    if off > REFERENCE_V:
+        raise post.PostError(
+            f"{file_name}: {reference} is up to {off:.4g} V off the tester's "
+            f"ground")
+    return abs(current[at_peak])
+
+
+def gate_peaks(t, nets):
+    """Instance -> greatest gate-to-source or gate-to-drain voltage."""
+    peaks = {}
+    for device, gate, source, drain in HV_MOS:
+        stress = np.maximum(np.abs(nets[gate] - nets[source]),
+                            np.abs(nets[gate] - nets[drain]))
+        peaks[device] = whole_run_peak(t, stress)
+    return peaks
+
+
+def zap_figures(tag, pin, reference, polarity):
+    t, current, tester, nets = load_nets(FILE.format(tag))
+    zap_a = check_zap(tag, pin, reference, polarity, t, current, tester, nets)
+    rfin, b1, c1 = nets["rfin"], nets["b1"], nets["c1"]
+    gates = gate_peaks(t, nets)
+    figures = {
+        "zap_a": zap_a,
+        "rfin_v": whole_run_peak(t, np.abs(rfin)),
+        "vdd_v": whole_run_peak(t, np.abs(nets["vdd"])),
+        "diode_gnd_rev_v": whole_run_peak(t, rfin),
+        "diode_vdd_rev_v": whole_run_peak(t, nets["vdd"] - rfin),
+        "q1_vbe_rev_v": whole_run_peak(t, rfin - b1),
+        "q1_vbe_fwd_v": whole_run_peak(t, b1 - rfin),
+        "q1_vce_v": whole_run_peak(t, np.abs(c1 - rfin)),
+        "q1_vcb_v": whole_run_peak(t, np.abs(c1 - b1)),
+        "vb1_v": whole_run_peak(t, np.abs(nets["vb1"])),
+        "gate_v": max(gates.values()),
+    }
+    return figures, gates
+
+
+def bench_esd():
+    per_zap = {}
+    gates = {device: [] for device, *_ in HV_MOS}
+    lines = []
+    for tag, pin, reference, polarity in ZAPS:
+        figures, zap_gates = zap_figures(tag, pin, reference, polarity)
+        per_zap[tag] = figures
+        for device, value in zap_gates.items():
+            gates[device].append(value)
+        lines += [(f"{tag}_{name}", value) for name, value in figures.items()]
+    for group, tags in GROUPS:
+        for name in GROUP_FIGURES:
+            lines.append((f"{group}_{name}",
+                          max(per_zap[tag][name] for tag in tags)))
+    for device, values in gates.items():
+        lines.append((f"gate_{device.replace('.', '_')}_v", max(values)))
+    return lines
+
+
+BENCHES = {"esd": bench_esd}
+
+
+def main(argv=None):
+    return post.main(argv, BENCHES, "lnameas.esd")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
