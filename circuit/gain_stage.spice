@@ -36,7 +36,8 @@ XRER ref_emit GND GND rppd w=16u l=0.64u
 XRDMP B1 damp_mid GND rppd w=2u l=0.5u
 XCDMP damp_mid GND cap_cmim w=4.47u l=4.47u
 
-* input tuning, 75 fF, resonates L1 with Q1 emitter capacitance at 7.875 GHz
+* input tuning, 21 fF, with the pad diodes' 54 fF it resonates L1 with Q1
+* emitter capacitance at 7.875 GHz; 3.2 to 4.2 um moved S11 by 0.1 dB
 XCIN E1 GND cap_cmim w=3.7u l=3.7u
 
 * tank capacitor, 66 fF, makes up L3 = 2 nH to about 200 fF with the drawn

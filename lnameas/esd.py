@@ -38,8 +38,8 @@ NETS = {
     "vb1": "v(xlna.vb1)",
     "c1": "v(xlna.c1)",
     "iref": "v(xlna.xcore.iref)",
-    "esd.rc": "v(xlna.xesd.rc)",
-    "esd.trig": "v(xlna.xesd.trig)",
+    "xesd.rc": "v(xlna.xesd.rc)",
+    "xesd.trig": "v(xlna.xesd.trig)",
 }
 # Inner nets of the core: the extracted netlist is flat and writes x1/n as
 # x1_n, so each is found under exactly one of two names.
@@ -59,9 +59,9 @@ HV_MOS = (
     ("xgain.xinvp", "range", "vdd", "xgain.gate"),
     ("xgain.xinvn", "range", "gnd", "xgain.gate"),
     ("xgain.xsw", "xgain.gate", "xgain.shunt_bot", "xgain.shunt_top"),
-    ("xesd.xtp", "esd.rc", "vdd", "esd.trig"),
-    ("xesd.xtn", "esd.rc", "gnd", "esd.trig"),
-    ("xesd.xmc", "esd.trig", "gnd", "vdd"),
+    ("xesd.xtp", "xesd.rc", "vdd", "xesd.trig"),
+    ("xesd.xtn", "xesd.rc", "gnd", "xesd.trig"),
+    ("xesd.xmc", "xesd.trig", "gnd", "vdd"),
 )
 
 # per-zap figures that the groups take the worst of
