@@ -25,6 +25,8 @@ FILE = "esd_{}.raw"
 TIME = "time"
 ZAP_CURRENT = "i(lhbm)"
 TESTER = "v(tester)"
+# L3 feeds Q1's collector; the follower bases and the tank take little
+COLLECTOR_FEED = "i(l.xlna.xcoils.l3)"
 T_STOP = 1e-6                 # s, the deck's run length
 PULSE_LEFT = 0.01             # largest share of the peak current at T_STOP
 REFERENCE_V = 0.05            # V, reference pin against the tester's ground
@@ -65,8 +67,9 @@ HV_MOS = (
 )
 
 # per-zap figures that the groups take the worst of
-GROUP_FIGURES = ("q1_vbe_rev_v", "q1_vce_v", "q1_vcb_v", "gate_v", "vdd_v",
-                 "diode_gnd_rev_v", "diode_vdd_rev_v", "vb1_v")
+GROUP_FIGURES = ("q1_vbe_rev_v", "q1_vce_v", "q1_vcb_v", "q1_power_w",
+                 "gate_v", "vdd_v", "diode_gnd_rev_v", "diode_vdd_rev_v",
+                 "vb1_v")
 
 
 def core_names(net):
@@ -75,8 +78,10 @@ def core_names(net):
 
 
 def load_nets(file_name):
-    """time, zap current, tester's ground and net -> waveform; 'gnd' is zero."""
-    required = (TIME, ZAP_CURRENT, TESTER) + tuple(NETS.values())
+    """time, zap current, tester's ground, L3's current and net -> waveform;
+    'gnd' is zero."""
+    required = ((TIME, ZAP_CURRENT, TESTER, COLLECTOR_FEED)
+                + tuple(NETS.values()))
     vectors = dict(zip(required, post.load(file_name, *required)))
     t = vectors[TIME]
     nets = {net: vectors[name] for net, name in NETS.items()}
@@ -89,7 +94,8 @@ def load_nets(file_name):
                 f"{file_name}: net {net} found as {found or 'neither'} of "
                 f"{', '.join(core_names(net))}")
         nets[net] = present[found[0]]
-    return t, vectors[ZAP_CURRENT], vectors[TESTER], nets
+    return (t, vectors[ZAP_CURRENT], vectors[TESTER], vectors[COLLECTOR_FEED],
+            nets)
 
 
 def whole_run_peak(t, values):
@@ -137,7 +143,7 @@ def gate_peaks(t, nets):
 
 
 def zap_figures(tag, pin, reference, polarity):
-    t, current, tester, nets = load_nets(FILE.format(tag))
+    t, current, tester, feed, nets = load_nets(FILE.format(tag))
     zap_a = check_zap(tag, pin, reference, polarity, t, current, tester, nets)
     rfin, b1, c1 = nets["rfin"], nets["b1"], nets["c1"]
     gates = gate_peaks(t, nets)
@@ -151,6 +157,8 @@ def zap_figures(tag, pin, reference, polarity):
         "q1_vbe_fwd_v": whole_run_peak(t, b1 - rfin),
         "q1_vce_v": whole_run_peak(t, np.abs(c1 - rfin)),
         "q1_vcb_v": whole_run_peak(t, np.abs(c1 - b1)),
+        "q1_ic_a": whole_run_peak(t, np.abs(feed)),
+        "q1_power_w": whole_run_peak(t, np.abs(feed * (c1 - rfin))),
         "vb1_v": whole_run_peak(t, np.abs(nets["vb1"])),
         "gate_v": max(gates.values()),
     }

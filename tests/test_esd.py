@@ -52,6 +52,8 @@ def zap_file(folder, tag, peaks=None, *, t=T, shape=None, extracted=False,
     if tester is None:
         tester = waves["vdd"] if reference == "vdd" else 0.0 * t
     vectors[esd.TESTER] = tester
+    # Q1's collector current, 0.1 A at the pulse's peak
+    vectors[esd.COLLECTOR_FEED] = -0.1 * shape
     for net, name in esd.NETS.items():
         vectors[name] = waves[net]
     for net in esd.CORE_NETS:
@@ -111,6 +113,8 @@ def test_zap_figures(tmp_path, extracted):
         "rfin_neg_q1_vce_v": 2.1,
         "rfin_neg_diode_vdd_rev_v": 3.3,
         "rfin_neg_vb1_v": 2.5,
+        "rfin_neg_q1_ic_a": 0.1,
+        "rfin_neg_q1_power_w": 0.21,
         "rfin_vdd_neg_q1_vce_v": 3.9,
         "rfin_vdd_neg_q1_vcb_v": 2.7,
         "rfin_vdd_neg_diode_vdd_rev_v": 5.5,
