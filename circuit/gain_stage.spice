@@ -37,8 +37,9 @@ XQRd IREF VB1 GND GND npn13G2 Nx=1
 XRDMP B1 damp_mid GND rppd w=2u l=0.5u
 XCDMP damp_mid GND cap_cmim w=4.47u l=4.47u
 
-* input tuning, 75 fF, resonates L1 with Q1 emitter capacitance at 7.875 GHz
-XCIN E1 GND cap_cmim w=7u l=7u
+* input tuning, 21 fF, with the pad diodes' 54 fF it resonates L1 with Q1
+* emitter capacitance at 7.875 GHz; 3.2 to 4.2 um moved S11 by 0.1 dB
+XCIN E1 GND cap_cmim w=3.7u l=3.7u
 
 * tank capacitor, 66 fF, makes up L3 = 2 nH to about 200 fF with the drawn
 * core's parasitics and the switch's drain
