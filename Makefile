@@ -4,7 +4,9 @@
 PYTHON := .venv/bin/python
 # the kit's PCells need KLayout's Python module, which this interpreter has
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-GDS := build/gds/lna_core.gds
+CORE_GDS := build/gds/lna_core.gds
+ESD_GDS := build/gds/esd.gds
+GDS := $(CORE_GDS) $(ESD_GDS)
 OSDI := build/lna.osdi
 BENCHES := ac noise sp tran startup loop large kick ref model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,12 +24,18 @@ all: model results
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the drawn core and its picture; the PCells want a temporary folder of their own
+# the drawn core, the ESD cell and their pictures; the PCells want a
+# temporary folder of their own for each script
 gds: $(GDS)
 
-$(GDS): layout/lna_core.py $(wildcard circuit/*.spice)
+$(CORE_GDS): layout/lna_core.py $(wildcard circuit/*.spice)
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(CURDIR)/build/tmp/gds $(KLAYOUT_PYTHON) layout/lna_core.py $@ doc/lna_core_layout.png
+
+# esd.py draws with lna_core.py's helpers
+$(ESD_GDS): layout/esd.py layout/lna_core.py circuit/esd.spice
+	mkdir -p build/gds build/tmp/esd
+	TMPDIR=$(CURDIR)/build/tmp/esd $(KLAYOUT_PYTHON) layout/esd.py $@ doc/esd_layout.png
 
 # behavioural model; the model bench compiles its own copy in its run folder
 model: $(OSDI)
