@@ -36,7 +36,7 @@ DECK = """* loop: helper loop gain by Tian's double injection
 .include {netlist}
 {core}
 .include {root}/circuit/coils.spice
-.include {root}/circuit/lna.spice
+{lna}
 .include {root}/benches/sampler_load.spice
 .include {root}/benches/supply.spice
 
@@ -124,6 +124,25 @@ def core_text(netlist_text, root):
                      if not line.lower().startswith(".include"))
 
 
+def lna_text(netlist_text, root):
+    """The LNA's subcircuit for the deck, without the cells that the netlist holds.
+
+    circuit/lna.spice includes esd.spice by a path relative to itself. When
+    the netlist holds that cell (drawn), the line is left out, since ngspice
+    would keep the first definition and only warn. Otherwise the path is made whole.
+    """
+    lines = []
+    for line in (root / "circuit" / "lna.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            cell = Path(words[1]).stem
+            if re.search(rf"^\.subckt\s+{re.escape(cell)}\b", netlist_text, re.M | re.I):
+                continue
+            line = f".include {root / 'circuit' / words[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -142,7 +161,7 @@ def main():
         deck = folder / "loop.sp"
         deck.write_text(DECK.format(
             header=header, netlist=probed, root=root, path=path,
-            core=core_text(text, root),
+            core=core_text(text, root), lna=lna_text(text, root),
             probe=PROBE_NET, f_start=F_START, f_stop=F_STOP,
             file_v=post.LOOP_FILE_V, file_i=post.LOOP_FILE_I))
     except (OSError, LoopBenchError) as err:

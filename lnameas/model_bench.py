@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .loop_bench import core_text
+from .loop_bench import core_text, lna_text
 from .raw import RawFileError, read_vectors
 
 F0 = 7.875e9                  # Hz, where gain and compression are judged
@@ -35,7 +35,7 @@ LNA_DUT = "XLNA rfin rfout vdd_pin 0 range lna"
 MODEL_DUT = f"NLNA rfin rfout vdd_pin 0 range {MODEL_NAME}"
 
 CIRCUIT = """.include {root}/circuit/coils.spice
-.include {root}/circuit/lna.spice
+{lna}
 """
 
 FIXTURE = """.include {root}/benches/sampler_load.spice
@@ -259,7 +259,7 @@ class Bench:
         self.root = root
         self.vdd = vdd
         self.core = core_text(netlist.read_text(), root)
-        self.circuit = CIRCUIT.format(root=root)
+        self.circuit = CIRCUIT.format(root=root, lna=lna_text(netlist.read_text(), root))
 
     def range_level(self, tag):
         return self.vdd if tag == "hi" else 0.0

@@ -66,3 +66,14 @@ def test_core_included_only_for_the_schematic(tmp_path):
     assert loop_bench.core_text(EXTRACTED, tmp_path) == ""
     core = loop_bench.core_text(SCHEMATIC, tmp_path)
     assert ".include" not in core and ".subckt lna_core A B" in core
+
+
+def test_lna_leaves_out_the_cells_of_the_netlist(tmp_path):
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "lna.spice").write_text(
+        "* lna\n.include esd.spice\n.subckt lna A B\nXESD A B esd\n.ends lna\n")
+    drawn = loop_bench.lna_text(EXTRACTED + ".subckt esd RFIN VDD GND\n.ends esd\n", tmp_path)
+    assert ".include" not in drawn and "XESD A B esd" in drawn
+    schematic = loop_bench.lna_text(EXTRACTED, tmp_path).splitlines()
+    assert f".include {tmp_path / 'circuit' / 'esd.spice'}" in schematic
+    assert ".subckt lna A B" in schematic
