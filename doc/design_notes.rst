@@ -309,3 +309,59 @@ the least mu from 0.5 to 100 GHz 1.130, against 18.56, 16.99 and 19.25 dB, -14.2
 81.1 degrees (loop bench, same run). The start-up bench reads Q1's current through L1 with the
 50 ohm source connected, which now takes 1/51 of the emitter current rather than 13 %, so it reads
 236 uA at tt where it read 213 uA.
+
+Pad protection
+--------------
+
+RFIN and VDD face the chip's pads, so the ESD block (``circuit/esd.spice``, drawn by
+``layout/esd.py``) holds the kit's diodevdd_2kv from RFIN to VDD, diodevss_2kv from GND to RFIN and
+an RC-triggered supply clamp of our own, because the kit's nmoscl clamps have no ngspice model. RANGE
+and RFOUT stay on the die and have none. The HBM bench (``benches/esd.sp``) zaps the unpowered IP
+from 100 pF through 1.5 kohm and 7.5 uH, at +-2 kV into RFIN and into VDD against GND and into RFIN
+against VDD. Its limits come from the kit's cards: vbe_max 1.6 V and vbc_max 5.1 V of the npn13G2
+card (``sg13g2_hbt_mod.lib``), VGS_MAX, VGD_MAX and VDS_MAX of 3.0 V of the sg13_hv cards
+(``sg13g2_moshv_parm.lib``), and the diodes' breakdown of 11.28 and 11.81 V
+(``sg13g2_esd.lib``).
+
+The clamp released too early at first. With a 500 ns trigger and 2000 um of clamp VDD read 3.35 V
+at the zap's peak and still 3.3 V at 600 ns, because the tester's capacitor keeps driving for about
+1 us. The trigger is now 206 kohm and 8 pF (1.6 us) and the clamp 4000 um, which hold VDD at 2.26
+to 2.32 V at every corner. A 100 um trigger PMOS let VDD reach 2.70 V on the zap's first edge while
+it charged the clamp's gates (slow_cold), so the PMOS is 200 um. The inverter's 80 um NMOS holds the
+gates down while the trigger node lags a supply that returns from a dip. In scratch runs on the
+extracted core the clamp drew at most 17 uA on the return from a 0.9 V dip with 100 ns edges
+(mostly drain displacement current, gate under 50 mV), 0.17 uA through the 100 us start-up ramp
+and 93 nA at 1.65 V and 105 C.
+
+ngspice joins every port named GND to node 0, so a zap against VDD first had the IP's ground tied
+to the tester's. The bench gives the tester a ground node of its own.
+
+With the first coil models L1's 7.42 ohm carried 0.8 A of a +2 kV zap and RFIN reached 6 V, so
+Q1's emitter-base junction saw -5.8 V. Five attempts to lift B1 with RFIN, in scratch decks at tt
+with those coils, moved the damage rather than removing it: an npn13G2 Nx=9 as a diode from RFIN to
+B1 gave 1.31 V but drove the current through L2 into VB1's two sink units, whose model temperature
+rose by 533 K before the run stopped; diodevdd_2kv in its place gave 1.93 V (sinks at 495 K); the
+same diode behind 100 ohm 4.32 V; two Nx=1 units 2.75 V, and that run stopped on the units
+themselves. With the coils' DC resistance (``Coil DC resistance and the ESD zap`` above) no device
+on B1 is needed: +2 kV into RFIN puts 1.23 V on RFIN and 1.46 V of reverse bias on Q1's
+emitter-base junction at tt and slow_cold, and every row holds at 2 kV at those corners
+(``signoff sim signoff/lna.toml esd --corner tt,slow_cold,fast_hot --samples 0``, extracted core).
+
+A negative zap into RFIN against VDD still turns Q1 on. The clamp holds VDD 2.2 to 2.3 V above
+GND and L1 and the diode hold RFIN about 1.1 V below it, so Q1's base, which VB1 holds near GND,
+is forward biased, and Q1 conducts 0.09 to 0.12 A at a VCE of 3.2 to 3.3 V (0.30 to 0.34 W at tt
+and slow_cold). At fast_hot the -2 kV run stops at 29 ns on a VB1 sink unit. The fresh review of
+the plan saw the same with a 6000 um clamp, the 4 kV diodes and 1.5 ohm in L1 (0.23 W). At
+fast_hot every row holds at 1.5 kV (``signoff sim signoff/lna.toml esd --corner fast_hot --at
+vzap_rfin=1000,1500 --samples 0``), so RFIN is protected to 2 kV at tt and slow_cold and to
+1.5 kV at fast_hot, and the RFIN rows stay in the pending list. The rows of the VDD zaps are run
+with the RFIN zaps at 300 V, so that a stopped RFIN run does not void them.
+
+The drawn cell puts 80 to 84 fF on RFIN, where the diodes' junctions alone have 54 fF: the diode
+PCells' own PAD combs and bars add about 28 fF among the VDD and VSS metal. The input MIM XCIN fell
+from 75 to 21 fF for the junctions, and with the drawn cell the high-range S11 reads -13.7, -14.6
+and -12.7 dB and no worse than -11.0 dB over 10 mismatch samples (``signoff sim signoff/lna.toml
+ac --corner tt,slow_cold,fast_hot``, extracted). The cell's own row first asked for 60 fF, the
+estimate for the junctions, and was set to 90 fF once the match had been checked with the drawn
+cell. signoff does not extract the kit's ESD diodes with Magic, so the cell is simulated from
+``layout/esd_extracted.spice``: the schematic with Magic's wiring capacitance between its nets.
