@@ -3,10 +3,11 @@
 .subckt bias_mirror VDD GND IREF VB1 VBT
 
 * helper gain stage, holds the reference collector near one VGS
-* 22 kohm load, 30 to 39 uA over the corners, so that 1/gm of the wide NMOS
-* stays under the nulling resistor
-XMN helper_drain IREF GND GND sg13_hv_nmos w=32u l=1u ng=8 as=5.2p ad=3.04p ps=38u pd=35u
-XRLD VDD helper_drain GND rppd w=0.5u l=43u
+* 11 kohm load, about 70 uA. The load's current is what lifts helper_drain
+* after a supply dip: with 22 kohm it slewed at about the 6 mV/ns of a
+* 100 ns return from 0.9 V, the loop railed and Q1 surged to 1.7 mA.
+XMN helper_drain IREF GND GND sg13_hv_nmos w=64u l=1u ng=8 as=10.4p ad=6.08p ps=70u pd=67u
+XRLD VDD helper_drain GND rppd w=0.5u l=21.5u
 
 * helper output, sources the VB1 sink and both base currents
 XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
@@ -17,13 +18,14 @@ XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p p
 XQSINKa VB1 VB1 GND GND npn13G2 Nx=1
 XQSINKb VB1 VB1 GND GND npn13G2 Nx=1
 
-* Miller compensation across the helper stage, 6 pF
+* Miller compensation across the helper stage, 4 pF
 * The four reference units give the loop a shelf above the Miller zero
-* whose level follows the nulling resistor. 4.2 kohm keeps the shelf under
+* whose level follows the nulling resistor. 3.2 kohm keeps the shelf under
 * 0 dB and still above 1/gm of XMN at fast_hot, where a smaller value put
-* the zero in the right half plane.
-XCC IREF comp_mid cap_cmim w=63.2u l=63.2u
-XRZ comp_mid helper_drain GND rppd w=0.5u l=8u
+* the zero in the right half plane. Every supply edge drives C dV/dt into
+* IREF, so 4 pF rather than 6 pF also trims Q1's surge after a dip.
+XCC IREF comp_mid cap_cmim w=51.6u l=51.6u
+XRZ comp_mid helper_drain GND rppd w=0.5u l=6u
 
 * RF ground for the secondary's cold end, 5 pF keeps it under 5 ohm at cap bcs
 XCVB VB1 GND cap_cmim w=57.7u l=57.7u

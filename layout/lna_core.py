@@ -384,13 +384,13 @@ def draw_ptat_ref(ly, cell, x0, y0):
 
 # region: bias_mirror
 
-MIRROR_MN = {"w": "32u", "l": "1u", "ng": "8"}
-MIRROR_RLD = {"w": "0.5u", "l": "43u"}
+MIRROR_MN = {"w": "64u", "l": "1u", "ng": "8"}
+MIRROR_RLD = {"w": "0.5u", "l": "21.5u"}
 MIRROR_MP = {"w": "60u", "l": "0.45u", "ng": "6"}
 MIRROR_QSINK_NX = 1
 MIRROR_QSINK_UNITS = 2
-MIRROR_CC_SIDE = 63.2
-MIRROR_RZ = {"w": "0.5u", "l": "8u"}
+MIRROR_CC_SIDE = 51.6
+MIRROR_RZ = {"w": "0.5u", "l": "6u"}
 MIRROR_CVB_SIDE = 57.7
 MIRROR_RFT = {"w": "4u", "l": "1.1u"}
 MIRROR_CFT_SIDE = 36.5
@@ -399,8 +399,13 @@ MIRROR_CFT_SIDE = 36.5
 MIRROR_NPN_PITCH = 6.7
 
 # XCC's square is placed in a slot a little larger than the cap, so that its
-# size can change without moving anything east of it
+# size can change without moving anything east of it. Its lower edge stays
+# put, and the taps on both plates lie in the lowest 51 um.
 MIRROR_CC_SLOT = 64.5
+MIRROR_CC_Y = 74.8
+
+# XRLD's east end, where VDD comes in, stays put whatever its length
+MIRROR_RLD_EAST = 143.0
 
 MIRROR_WIDTH = 164.0
 MIRROR_HEIGHT = 146.0
@@ -510,7 +515,7 @@ def draw_bias_mirror(ly, cell, x0, y0):
     # capacitors
     # The MIM plates are on Metal5 and TopMetal1. Each plate terminal is a 3 um
     # via stack down to Metal2 or Metal3, and those stacks are the only Metal4 here.
-    cc = capacitor(canvas, MIRROR_CC_SIDE, 8.0, MIRROR_HEIGHT - 8.0 - MIRROR_CC_SIDE)
+    cc = capacitor(canvas, MIRROR_CC_SIDE, 8.0, MIRROR_CC_Y)
     cvb = capacitor(canvas, MIRROR_CVB_SIDE, 8.0, 10.0)
     cft = capacitor(canvas, MIRROR_CFT_SIDE, MIRROR_WIDTH - 2.0 - MIRROR_CFT_SIDE, 10.0)
     east = 8.0 + MIRROR_CC_SLOT + 1.5
@@ -577,7 +582,7 @@ def draw_bias_mirror(ly, cell, x0, y0):
     canvas.cuts("Via2", db.DBox(vb1_trunk.left, vb1_tap.bottom, vb1_trunk.right, vb1_tap.top))
 
     # XRLD along the top, XRZ from comp_mid, both onto the helper_drain trunk
-    rld_west, rld_east = resistor(canvas, MIRROR_RLD, 100.0, 138.0, horizontal=True)
+    rld_west, rld_east = resistor(canvas, MIRROR_RLD, MIRROR_RLD_EAST - um(MIRROR_RLD["l"]), 138.0, horizontal=True)
     rz_west, rz_east = resistor(canvas, MIRROR_RZ, 82.0, 81.25, horizontal=True)
     rect("Metal2", comp_tap.right - 0.5, rz_west.bottom, rz_west.right, rz_west.top)
     drain_trunk = rect("Metal2", 100.5, rz_east.bottom, 101.5, rld_west.top)
@@ -591,9 +596,11 @@ def draw_bias_mirror(ly, cell, x0, y0):
     rect("Metal1", active.left, 114.5, active.right, xmn["source"].top)
     rect("Metal1", gnd_trunk.left, 114.5, active.right, 115.5)
     stack(db.DBox(gnd_trunk.left, 114.5, gnd_trunk.right, 116.5), "Metal1", "Metal3")
-    gate_pad = stack(db.DBox(80.4, 122.08, 81.1, 122.68), "Metal1", "Metal2")
+    gate_y = xmn["gate"].center().y
+    gate_pad = stack(db.DBox(80.4, gate_y - 0.3, 81.1, gate_y + 0.3), "Metal1", "Metal2")
     rect("Metal1", gate_pad.left, xmn["gate"].bottom, xmn["gate"].right, xmn["gate"].top)
-    rect("Metal2", iref_tap.right - 0.5, gate_pad.bottom, gate_pad.right, gate_pad.top)
+    rect("Metal2", iref_tap.right - 0.5, 122.08, gate_pad.right, 122.68)
+    rect("Metal2", gate_pad.left, 122.08, gate_pad.right, gate_pad.top)
     rect("Metal2", xmn["drain"].left, xmn["drain"].bottom, drain_trunk.right, xmn["drain"].top)
 
     # XMP, flipped so that its drains face VB1 and its sources face VDD
