@@ -2,7 +2,7 @@
 * Each coil has Q = 10 at 7.875 GHz from a series resistor R = 2 pi f L / Q, which also
 * sets its DC resistance and makes thermal noise in .noise.
 
-.subckt coils RFIN B1 VB1 C1 VDD GND
+.subckt coils RFIN B1 VB1 C1 VTANK GND
 
 * primary, in Q1 emitter
 L1 RFIN l1_loss 1.5n
@@ -18,6 +18,6 @@ K12 L1 L2 0.7
 
 * tank coil
 L3 C1 l3_loss 2.0n
-R3 l3_loss VDD 9.90
+R3 l3_loss VTANK 9.90
 
 .ends coils

@@ -1078,12 +1078,20 @@ WIRE = 3.0                      # TopMetal1 and TopMetal2 wires
 GND_BUS = (4.0, 10.0)           # TopMetal1 bus along the south edge, y
 VDD_BUS = (434.0, 440.0)        # TopMetal1 bus along the north edge, y
 
-# bypass: 4 pF VDD to GND, four 5 pF VDD to bypass_mid, 5 ohm bypass_mid to GND
+# bypass: 4 pF VTANK to GND, four 5 pF VTANK to bypass_mid, 5 ohm bypass_mid to GND
 CAP_X = 290.0
 CAP_5P_Y = (110.0, 176.0, 242.0, 308.0)
 CAP_4P_Y = 374.0
 CAP_5P, CAP_4P = 57.7, 51.6
 RBYP_AT = (305.0, 24.0)
+
+# tank supply: a TopMetal1 bus under the supply bus from the gain stage's
+# riser to the bypass, 20 ohm from the supply bus, the pin on the east edge
+TANK_BUS_Y = 400.5
+TANK_JUMP_X = 284.0
+RTANK_L = 2.8
+RTANK_AT = (240.0, 414.0)
+TANK_PIN_Y = 103.0
 
 # channels of the wiring between the regions
 C1_DROP_X = 185.0               # C1 down to its pin
@@ -1194,13 +1202,21 @@ def wire_core(canvas, pads):
     bus_y = sum(VDD_BUS) / 2
     x, y = up(ptat["VDD"], tm1)
     run(tm1, [(x, y), (x, bus_y)])
-    for pad in (mirror["VDD"], gain["VDD"], buffer["VDD"]):
+    for pad in (mirror["VDD"], buffer["VDD"]):
         x, y = up(pad)
         run(tm2, [(x, y), (x, bus_y)])
         jump(x, bus_y)
     jump(VDD_PIN_X, bus_y)
     run(tm2, [(VDD_PIN_X, bus_y), (VDD_PIN_X, CORE_H - PIN / 2)])
     pin("VDD", VDD_PIN_X, 0, "north")
+
+    # tank supply: the gain stage's supply pad up to its own bus, east to the bypass
+    x, y = up(gain["VDD"])
+    run(tm2, [(x, y), (x, TANK_BUS_Y)])
+    jump(x, TANK_BUS_Y)
+    run(tm1, [(x, TANK_BUS_Y), (TANK_JUMP_X, TANK_BUS_Y)])
+    jump(TANK_JUMP_X, TANK_BUS_Y)
+    run(tm2, [(TANK_JUMP_X, TANK_BUS_Y), (CAP_X + 4.0, TANK_BUS_Y)])
 
 
 def bypass(canvas):
@@ -1218,8 +1234,13 @@ def bypass(canvas):
             canvas.cuts("TopVia2", stripe)
             canvas.box(tm2, stripe.enlarged(0.5, 0.5))
     strap_x = CAP_X + CAP_5P / 4
-    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, vdd_y)], 10.0)
-    canvas.stack(db.DBox(strap_x - 5, vdd_y - 3, strap_x + 5, vdd_y + 3), tm1, tm2)
+    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, CAP_4P_Y + CAP_4P - 2)], 10.0)
+
+    # tank supply pin: the strap down and east to the edge, below the caps
+    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, TANK_PIN_Y), (CORE_W - PIN / 2, TANK_PIN_Y)], WIRE)
+    pin_box = db.DBox(CORE_W - PIN, TANK_PIN_Y - PIN / 2, CORE_W, TANK_PIN_Y + PIN / 2)
+    canvas.box(tm2, pin_box)
+    canvas.pin("VTANK", pin_box, tm2)
 
     # 5 pF bottom plates: Metal5 tabs into a Metal5 spine down to the 5 ohm
     spine_x = CAP_X + CAP_5P + 6.0
@@ -1243,6 +1264,17 @@ def bypass(canvas):
     canvas.rect("Metal1", rx + 0.02, ry + 0.63, rx + 39.98, ry + 5.0)
     canvas.stack(db.DBox(rx + 0.02, ry + 2.5, rx + 39.98, ry + 5.0), "Metal1", "Metal5")
     canvas.rect("Metal5", rx + 39.98, ry + 2.5, spine_x + 2, ry + 5.0)
+
+    # 20 ohm from the supply bus to the tank bus, drawn like the 5 ohm
+    rx, ry = RTANK_AT
+    top = ry + RTANK_L
+    canvas.place("rppd", {"w": "40u", "l": f"{RTANK_L}u"}, db.DTrans(rx, ry))
+    canvas.rect("Metal1", rx + 0.02, ry - 5.0, rx + 39.98, ry - 0.13)
+    canvas.stack(db.DBox(rx + 0.02, ry - 5.0, rx + 39.98, ry - 2.5), "Metal1", tm1)
+    canvas.rect(tm1, rx + 0.02, TANK_BUS_Y, rx + 39.98, ry - 2.5)
+    canvas.rect("Metal1", rx + 0.02, top + 0.13, rx + 39.98, top + 5.0)
+    canvas.stack(db.DBox(rx + 0.02, top + 2.5, rx + 39.98, top + 5.0), "Metal1", tm1)
+    canvas.rect(tm1, rx + 0.02, top + 2.5, rx + 39.98, vdd_y)
 
 
 def picture(ly, top, path):

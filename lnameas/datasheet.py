@@ -22,7 +22,7 @@ CONFIG = "signoff/datasheet/lna_datasheet.toml"
 LIMITS = ("signoff/lna.limits.toml", "signoff/lna.toml")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BENCHES = ("ac", "noise", "sp", "tran", "startup", "kick", "loop", "large",
-           "ref", "model", "noise_parts")
+           "ref", "model", "ripple", "recovery", "brownout", "noise_parts")
 MISMATCH_BENCHES = ("ac", "sp")
 NOMINAL = Path("build/datasheet/nominal")
 MISMATCH = Path("build/datasheet/mismatch")
@@ -150,7 +150,7 @@ NOISE_GROUPS = (
     ("Q1 (eight units)", lambda device: device["model"] == "npn13g2"
      and device["nets"][0] == "c1" and device["nets"][2] == "rfin"),
     ("tank loss XRDQ", lambda device: device["model"] == "rppd"
-     and set(device["nets"][:2]) == {"c1", "vdd"}),
+     and set(device["nets"][:2]) == {"c1", "vtank"}),
     ("base damping", lambda device: "xgain_damp_mid" in device["nets"]),
     ("buffer", lambda device: any(n.startswith("xbuf_") or n == "vbt" for n in device["nets"])
      or (device["model"] == "npn13g2" and device["nets"][1] == "c1")),

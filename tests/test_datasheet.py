@@ -5,9 +5,9 @@ from lnameas import datasheet
 from lnameas.raw import write_raw
 
 NETLIST = """* extracted core, cut down
-.subckt lna_core RFIN RFOUT RANGE VDD GND B1 VB1 C1
+.subckt lna_core RFIN RFOUT RANGE VDD GND B1 VB1 C1 VTANK
 X1 C1 B1 RFIN GND npn13G2 Nx=1
-X2 VDD C1 GND rppd l=3.5u w=1u b=0
+X2 VTANK C1 GND rppd l=3.5u w=1u b=0
 X3 iref xref_gate VDD VDD sg13_hv_pmos w=10u l=2u
 X4 VDD C1 RFOUT GND npn13G2 Nx=1
 C1 C1 GND 1f
@@ -75,7 +75,7 @@ def test_core_devices_reads_models_and_nets(tmp_path):
     path.write_text(NETLIST)
     devices = datasheet.core_devices(path)
     assert devices["x1"] == ("npn13g2", ["c1", "b1", "rfin", "gnd"])
-    assert devices["x2"] == ("rppd", ["vdd", "c1", "gnd"])
+    assert devices["x2"] == ("rppd", ["vtank", "c1", "gnd"])
     assert "c1" not in devices
 
 
