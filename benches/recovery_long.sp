@@ -22,7 +22,7 @@ RRANGE range_drive range 1k
 .control
 set filetype=ascii
 save v(rfin) v(rfout) v(xlna.c1) i(l.xlna.xcoils.l1)
-tran 1p 600n 0 5p
+tran 1p 400n 0 2p
 write recovery_long.raw v(rfin) v(rfout) v(xlna.c1) i(l.xlna.xcoils.l1)
 .endc
 .end

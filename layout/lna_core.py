@@ -1086,10 +1086,10 @@ CAP_5P, CAP_4P = 57.7, 51.6
 RBYP_AT = (305.0, 24.0)
 
 # tank supply: a TopMetal1 bus under the supply bus from the gain stage's
-# riser to the bypass, 20 ohm from the supply bus, the pin on the east edge
+# riser to the bypass, 15 ohm from the supply bus, the pin on the east edge
 TANK_BUS_Y = 400.5
 TANK_JUMP_X = 284.0
-RTANK_L = 2.8
+RTANK_L = 2.0
 RTANK_AT = (240.0, 414.0)
 TANK_PIN_Y = 103.0
 
@@ -1265,7 +1265,7 @@ def bypass(canvas):
     canvas.stack(db.DBox(rx + 0.02, ry + 2.5, rx + 39.98, ry + 5.0), "Metal1", "Metal5")
     canvas.rect("Metal5", rx + 39.98, ry + 2.5, spine_x + 2, ry + 5.0)
 
-    # 20 ohm from the supply bus to the tank bus, drawn like the 5 ohm
+    # 15 ohm from the supply bus to the tank bus, drawn like the 5 ohm
     rx, ry = RTANK_AT
     top = ry + RTANK_L
     canvas.place("rppd", {"w": "40u", "l": f"{RTANK_L}u"}, db.DTrans(rx, ry))
