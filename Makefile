@@ -6,7 +6,7 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/lna_core.gds
 OSDI := build/lna.osdi
-BENCHES := ac noise sp tran startup loop large kick ref model
+BENCHES := ac noise sp tran startup loop large kick ref model ripple recovery brownout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all gds model results test pytest signoff crossings sweeps touchstone datasheet clean $(addprefix sim-,$(BENCHES))
