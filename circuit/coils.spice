@@ -6,7 +6,7 @@
 * lives, Lx shorts it and the coil is its DC resistance. Every resistor makes
 * thermal noise in .noise.
 
-.subckt coils RFIN B1 VB1 C1 VDD GND
+.subckt coils RFIN B1 VB1 C1 VTANK GND
 
 * primary, in Q1 emitter, 1.5 nH, 1.0 ohm DC
 L1 RFIN l1_skin 1.4835n
@@ -24,10 +24,10 @@ R2 l2_dc B1 1.5
 
 K12 L1 L2 0.7
 
-* tank coil, 2.0 nH, 1.3 ohm DC
+* tank coil, 2.0 nH, 1.3 ohm DC, returned to the filtered tank supply
 L3 C1 l3_skin 1.9779n
 RX3 l3_skin l3_dc 8.735
 LX3 l3_skin l3_dc 1.3902n
-R3 l3_dc VDD 1.3
+R3 l3_dc VTANK 1.3
 
 .ends coils

@@ -3,7 +3,7 @@
 .include esd.spice
 
 .subckt lna RFIN RFOUT VDD GND RANGE
-XCORE RFIN RFOUT RANGE VDD GND b1 vb1 c1 lna_core
+XCORE RFIN RFOUT RANGE VDD GND b1 vb1 c1 vtank lna_core
 XESD RFIN VDD GND esd
-XCOILS RFIN b1 vb1 c1 VDD GND coils
+XCOILS RFIN b1 vb1 c1 vtank GND coils
 .ends lna

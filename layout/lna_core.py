@@ -384,13 +384,13 @@ def draw_ptat_ref(ly, cell, x0, y0):
 
 # region: bias_mirror
 
-MIRROR_MN = {"w": "32u", "l": "1u", "ng": "8"}
-MIRROR_RLD = {"w": "0.5u", "l": "43u"}
+MIRROR_MN = {"w": "64u", "l": "1u", "ng": "8"}
+MIRROR_RLD = {"w": "0.5u", "l": "21.5u"}
 MIRROR_MP = {"w": "60u", "l": "0.45u", "ng": "6"}
 MIRROR_QSINK_NX = 1
 MIRROR_QSINK_UNITS = 2
-MIRROR_CC_SIDE = 63.2
-MIRROR_RZ = {"w": "0.5u", "l": "8u"}
+MIRROR_CC_SIDE = 51.6
+MIRROR_RZ = {"w": "0.5u", "l": "6u"}
 MIRROR_CVB_SIDE = 57.7
 MIRROR_RFT = {"w": "4u", "l": "1.1u"}
 MIRROR_CFT_SIDE = 36.5
@@ -399,8 +399,13 @@ MIRROR_CFT_SIDE = 36.5
 MIRROR_NPN_PITCH = 6.7
 
 # XCC's square is placed in a slot a little larger than the cap, so that its
-# size can change without moving anything east of it
+# size can change without moving anything east of it. Its lower edge stays
+# put, and the taps on both plates lie in the lowest 51 um.
 MIRROR_CC_SLOT = 64.5
+MIRROR_CC_Y = 74.8
+
+# XRLD's east end, where VDD comes in, stays put whatever its length
+MIRROR_RLD_EAST = 143.0
 
 MIRROR_WIDTH = 164.0
 MIRROR_HEIGHT = 146.0
@@ -510,7 +515,7 @@ def draw_bias_mirror(ly, cell, x0, y0):
     # capacitors
     # The MIM plates are on Metal5 and TopMetal1. Each plate terminal is a 3 um
     # via stack down to Metal2 or Metal3, and those stacks are the only Metal4 here.
-    cc = capacitor(canvas, MIRROR_CC_SIDE, 8.0, MIRROR_HEIGHT - 8.0 - MIRROR_CC_SIDE)
+    cc = capacitor(canvas, MIRROR_CC_SIDE, 8.0, MIRROR_CC_Y)
     cvb = capacitor(canvas, MIRROR_CVB_SIDE, 8.0, 10.0)
     cft = capacitor(canvas, MIRROR_CFT_SIDE, MIRROR_WIDTH - 2.0 - MIRROR_CFT_SIDE, 10.0)
     east = 8.0 + MIRROR_CC_SLOT + 1.5
@@ -577,7 +582,7 @@ def draw_bias_mirror(ly, cell, x0, y0):
     canvas.cuts("Via2", db.DBox(vb1_trunk.left, vb1_tap.bottom, vb1_trunk.right, vb1_tap.top))
 
     # XRLD along the top, XRZ from comp_mid, both onto the helper_drain trunk
-    rld_west, rld_east = resistor(canvas, MIRROR_RLD, 100.0, 138.0, horizontal=True)
+    rld_west, rld_east = resistor(canvas, MIRROR_RLD, MIRROR_RLD_EAST - um(MIRROR_RLD["l"]), 138.0, horizontal=True)
     rz_west, rz_east = resistor(canvas, MIRROR_RZ, 82.0, 81.25, horizontal=True)
     rect("Metal2", comp_tap.right - 0.5, rz_west.bottom, rz_west.right, rz_west.top)
     drain_trunk = rect("Metal2", 100.5, rz_east.bottom, 101.5, rld_west.top)
@@ -591,9 +596,11 @@ def draw_bias_mirror(ly, cell, x0, y0):
     rect("Metal1", active.left, 114.5, active.right, xmn["source"].top)
     rect("Metal1", gnd_trunk.left, 114.5, active.right, 115.5)
     stack(db.DBox(gnd_trunk.left, 114.5, gnd_trunk.right, 116.5), "Metal1", "Metal3")
-    gate_pad = stack(db.DBox(80.4, 122.08, 81.1, 122.68), "Metal1", "Metal2")
+    gate_y = xmn["gate"].center().y
+    gate_pad = stack(db.DBox(80.4, gate_y - 0.3, 81.1, gate_y + 0.3), "Metal1", "Metal2")
     rect("Metal1", gate_pad.left, xmn["gate"].bottom, xmn["gate"].right, xmn["gate"].top)
-    rect("Metal2", iref_tap.right - 0.5, gate_pad.bottom, gate_pad.right, gate_pad.top)
+    rect("Metal2", iref_tap.right - 0.5, 122.08, gate_pad.right, 122.68)
+    rect("Metal2", gate_pad.left, 122.08, gate_pad.right, gate_pad.top)
     rect("Metal2", xmn["drain"].left, xmn["drain"].bottom, drain_trunk.right, xmn["drain"].top)
 
     # XMP, flipped so that its drains face VB1 and its sources face VDD
@@ -1067,12 +1074,20 @@ WIRE = 3.0                      # TopMetal1 and TopMetal2 wires
 GND_BUS = (4.0, 10.0)           # TopMetal1 bus along the south edge, y
 VDD_BUS = (434.0, 440.0)        # TopMetal1 bus along the north edge, y
 
-# bypass: 4 pF VDD to GND, four 5 pF VDD to bypass_mid, 5 ohm bypass_mid to GND
+# bypass: 4 pF VTANK to GND, four 5 pF VTANK to bypass_mid, 5 ohm bypass_mid to GND
 CAP_X = 290.0
 CAP_5P_Y = (110.0, 176.0, 242.0, 308.0)
 CAP_4P_Y = 374.0
 CAP_5P, CAP_4P = 57.7, 51.6
 RBYP_AT = (305.0, 24.0)
+
+# tank supply: a TopMetal1 bus under the supply bus from the gain stage's
+# riser to the bypass, 15 ohm from the supply bus, the pin on the east edge
+TANK_BUS_Y = 400.5
+TANK_JUMP_X = 284.0
+RTANK_L = 2.0
+RTANK_AT = (240.0, 414.0)
+TANK_PIN_Y = 103.0
 
 # channels of the wiring between the regions
 C1_DROP_X = 185.0               # C1 down to its pin
@@ -1183,13 +1198,21 @@ def wire_core(canvas, pads):
     bus_y = sum(VDD_BUS) / 2
     x, y = up(ptat["VDD"], tm1)
     run(tm1, [(x, y), (x, bus_y)])
-    for pad in (mirror["VDD"], gain["VDD"], buffer["VDD"]):
+    for pad in (mirror["VDD"], buffer["VDD"]):
         x, y = up(pad)
         run(tm2, [(x, y), (x, bus_y)])
         jump(x, bus_y)
     jump(VDD_PIN_X, bus_y)
     run(tm2, [(VDD_PIN_X, bus_y), (VDD_PIN_X, CORE_H - PIN / 2)])
     pin("VDD", VDD_PIN_X, 0, "north")
+
+    # tank supply: the gain stage's supply pad up to its own bus, east to the bypass
+    x, y = up(gain["VDD"])
+    run(tm2, [(x, y), (x, TANK_BUS_Y)])
+    jump(x, TANK_BUS_Y)
+    run(tm1, [(x, TANK_BUS_Y), (TANK_JUMP_X, TANK_BUS_Y)])
+    jump(TANK_JUMP_X, TANK_BUS_Y)
+    run(tm2, [(TANK_JUMP_X, TANK_BUS_Y), (CAP_X + 4.0, TANK_BUS_Y)])
 
 
 def bypass(canvas):
@@ -1207,8 +1230,13 @@ def bypass(canvas):
             canvas.cuts("TopVia2", stripe)
             canvas.box(tm2, stripe.enlarged(0.5, 0.5))
     strap_x = CAP_X + CAP_5P / 4
-    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, vdd_y)], 10.0)
-    canvas.stack(db.DBox(strap_x - 5, vdd_y - 3, strap_x + 5, vdd_y + 3), tm1, tm2)
+    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, CAP_4P_Y + CAP_4P - 2)], 10.0)
+
+    # tank supply pin: the strap down and east to the edge, below the caps
+    canvas.wire(tm2, [(strap_x, CAP_5P_Y[0] + 2), (strap_x, TANK_PIN_Y), (CORE_W - PIN / 2, TANK_PIN_Y)], WIRE)
+    pin_box = db.DBox(CORE_W - PIN, TANK_PIN_Y - PIN / 2, CORE_W, TANK_PIN_Y + PIN / 2)
+    canvas.box(tm2, pin_box)
+    canvas.pin("VTANK", pin_box, tm2)
 
     # 5 pF bottom plates: Metal5 tabs into a Metal5 spine down to the 5 ohm
     spine_x = CAP_X + CAP_5P + 6.0
@@ -1232,6 +1260,17 @@ def bypass(canvas):
     canvas.rect("Metal1", rx + 0.02, ry + 0.63, rx + 39.98, ry + 5.0)
     canvas.stack(db.DBox(rx + 0.02, ry + 2.5, rx + 39.98, ry + 5.0), "Metal1", "Metal5")
     canvas.rect("Metal5", rx + 39.98, ry + 2.5, spine_x + 2, ry + 5.0)
+
+    # 15 ohm from the supply bus to the tank bus, drawn like the 5 ohm
+    rx, ry = RTANK_AT
+    top = ry + RTANK_L
+    canvas.place("rppd", {"w": "40u", "l": f"{RTANK_L}u"}, db.DTrans(rx, ry))
+    canvas.rect("Metal1", rx + 0.02, ry - 5.0, rx + 39.98, ry - 0.13)
+    canvas.stack(db.DBox(rx + 0.02, ry - 5.0, rx + 39.98, ry - 2.5), "Metal1", tm1)
+    canvas.rect(tm1, rx + 0.02, TANK_BUS_Y, rx + 39.98, ry - 2.5)
+    canvas.rect("Metal1", rx + 0.02, top + 0.13, rx + 39.98, top + 5.0)
+    canvas.stack(db.DBox(rx + 0.02, top + 2.5, rx + 39.98, top + 5.0), "Metal1", tm1)
+    canvas.rect(tm1, rx + 0.02, top + 2.5, rx + 39.98, vdd_y)
 
 
 def picture(ly, top, path):
