@@ -27,7 +27,7 @@ RREFVDD tester vdd {against_vdd ? 1e-2 : 1e9}
 RRANGE range tester 1e9
 
 * inner nets under both names: schematic (x1.n) and extracted (x1_n)
-.save i(lhbm) i(l.xlna.xcoils.l3) v(tester) v(rfin) v(vdd) v(range) v(xlna.b1) v(xlna.vb1) v(xlna.c1)
+.save i(lhbm) i(l.xlna.xcoils.l3) v(tester) v(rfin) v(vdd) v(range) v(xlna.b1) v(xlna.vb1) v(xlna.c1) v(xlna.vtank)
 + v(xlna.xcore.iref) v(xlna.xesd.rc) v(xlna.xesd.trig)
 + v(xlna.xcore.xref.gate) v(xlna.xcore.xref.base) v(xlna.xcore.xref.kick)
 + v(xlna.xcore.xmir.helper_drain) v(xlna.xcore.xgain.gate)
