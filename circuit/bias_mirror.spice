@@ -20,10 +20,11 @@ XQSINKb VB1 VB1 GND GND npn13G2 Nx=1
 
 * Miller compensation across the helper stage, 4 pF
 * The four reference units give the loop a shelf above the Miller zero
-* whose level follows the nulling resistor. 3.2 kohm keeps the shelf under
-* 0 dB and still above 1/gm of XMN at fast_hot, where a smaller value put
-* the zero in the right half plane. Every supply edge drives C dV/dt into
-* IREF, so 4 pF rather than 6 pF also trims Q1's surge after a dip.
+* whose level follows the nulling resistor. With the helper stage at twice
+* its first current, 4.2 kohm left the crossing on the shelf near 110 MHz
+* (62 to 68 degrees); 3.2 kohm brings it back to about 70 MHz and stays well
+* above 1/gm of XMN. Every supply edge drives C dV/dt into IREF, so 4 pF
+* rather than 6 pF also trims Q1's surge after a dip.
 XCC IREF comp_mid cap_cmim w=51.6u l=51.6u
 XRZ comp_mid helper_drain GND rppd w=0.5u l=6u
 
