@@ -347,15 +347,23 @@ on B1 is needed: +2 kV into RFIN puts 1.23 V on RFIN and 1.46 V of reverse bias 
 emitter-base junction at tt and slow_cold, and every row holds at 2 kV at those corners
 (``signoff sim signoff/lna.toml esd --corner tt,slow_cold,fast_hot --samples 0``, extracted core).
 
-A negative zap into RFIN against VDD still turns Q1 on. The clamp holds VDD 2.2 to 2.3 V above
-GND and L1 and the diode hold RFIN about 1.1 V below it, so Q1's base, which VB1 holds near GND,
-is forward biased, and Q1 conducts 0.09 to 0.12 A at a VCE of 3.2 to 3.3 V (0.30 to 0.34 W at tt
-and slow_cold). At fast_hot the -2 kV run stops at 29 ns on a VB1 sink unit. The fresh review of
-the plan saw the same with a 6000 um clamp, the 4 kV diodes and 1.5 ohm in L1 (0.23 W). At
-fast_hot every row holds at 1.5 kV (``signoff sim signoff/lna.toml esd --corner fast_hot --at
-vzap_rfin=1000,1500 --samples 0``), so RFIN is protected to 2 kV at tt and slow_cold and to
-1.5 kV at fast_hot, and the RFIN rows stay in the pending list. The rows of the VDD zaps are run
-with the RFIN zaps at 300 V, so that a stopped RFIN run does not void them.
+A negative zap into RFIN against VDD turns Q1 on. The clamp holds VDD 2.2 to 2.3 V above GND and
+L1 and the diode hold RFIN about 1.1 V below it, so Q1's base, which VB1 holds near GND, is forward
+biased. With L3 returned straight to VDD, Q1 conducted 0.09 to 0.12 A at a VCE of 3.2 to 3.3 V
+(0.30 to 0.34 W at tt and slow_cold), and at fast_hot the -2 kV run stopped at 29 ns on a VB1 sink
+unit; every row then held at 1.5 kV there (``signoff sim signoff/lna.toml esd --corner fast_hot
+--at vzap_rfin=1000,1500 --samples 0``). The tank supply filter (below) puts 15 ohm in Q1's
+collector path, and with it Q1's VCE stays at 1.63 V and its dissipation at 0.18 W at fast_hot, so
+every RFIN and VDD row holds at 2 kV at every corner (``signoff run signoff/lna.toml``, extracted
+core). Q1's VCE in that zap is still above the card's vce_max of 1.6 V, which the bench prints and
+no row judges; Q1's base is driven, not open, during it. The rows of the VDD zaps are run with the
+RFIN zaps at 300 V, so that a stopped RFIN run cannot void them.
+
+The first planted fault swapped the trigger's rppd and MIM in the schematic only. Once the cell was
+simulated from its drawn layout's own netlist, signoff refused the patched copy because its
+schematic no longer matched the layout, so nothing was judged. A clamp with one unit in place of
+eight, patched in all three files, stopped the run (a crash, which is no catch). The fault kept is
+the clamp with four units, which reads 3.29 V on VDD at tt against 3.0 V.
 
 The drawn cell puts 80 to 84 fF on RFIN, where the diodes' junctions alone have 54 fF: the diode
 PCells' own PAD combs and bars add about 28 fF among the VDD and VSS metal. The input MIM XCIN fell
@@ -365,3 +373,32 @@ ac --corner tt,slow_cold,fast_hot``, extracted). The cell's own row first asked 
 estimate for the junctions, and was set to 90 fF once the match had been checked with the drawn
 cell. signoff does not extract the kit's ESD diodes with Magic, so the cell is simulated from
 ``layout/esd_extracted.spice``: the schematic with Magic's wiring capacitance between its nets.
+
+Supply ripple and the tank supply
+---------------------------------
+
+The follower copies C1, and L3 tied C1 to VDD at DC, so ripple on VDD reached RFOUT one to one, and
+near 1 GHz the lead rang with the 24 pF bypass (Q 1.6 to 2.1): RFOUT read 5.6 to 7.2 dB above the
+ripple source (bench ripple on the signed-off core). No bypass on VDD can fix this, because RFOUT
+follows VDD within 0.1 dB from 200 MHz to 2 GHz and any DC-blocked bypass lifts VDD above the source
+somewhere below the lead's resonance (a hand model with up to 100 pF still left RFOUT 0.2 dB above
+it; the fresh review found the same, design review G4). The gain stage and L3 now return to VTANK,
+a new core pin fed from VDD through 15 ohm, and the old bypass sits on VTANK. Q1's current drops
+4 mV across the resistor. 20 ohm would let the lead reach a Q of 1 with 1.5 pF more on VDD, which
+the clamp brings, so it is 15 ohm. Two variants were dropped: L3 alone on VTANK raised the NF by
+0.4 dB and cut the slow_cold gain by 2 dB, and 24 pF straight on VTANK raised the step to 11.6 dB
+at fast_hot.
+
+Helper stage after a supply dip
+-------------------------------
+
+At 0.9 V the helper NMOS is in triode. On the return helper_drain must rise at 6 to 7.5 mV/ns,
+which the 22 kohm load (about 35 uA into 6 pF) could not supply, so the PMOS's gate lagged, VB1
+rose and Q1 reached 1.7 mA and the supply 13 mA. A capacitor from VDD to the gate cost margin
+(2 pF: 49 degrees at fast_hot and still 12 mA; 9 pF: 27 degrees and 8.7 mA; design review G5). The
+stage now runs at twice the current (11 kohm, 64 um NMOS) with 4 pF and 3.2 kohm of compensation,
+and the supply peaks at 3.4 mA at fast_hot with the ESD cell in place (bench brownout). The same
+change cut the recovery from a 50 ns, 0 dBm burst from about 150 ns to 10 to 26 ns (gain within
+1 dB; ``benches/recovery_long.sp`` in ``signoff/datasheet/lna_datasheet.toml``, before the ESD
+merge). The planted fault helper_load_halved (the load back at 22 kohm) is caught by
+brownout_supply_current.

@@ -386,3 +386,124 @@ Checked and found sound in that review: tanh's 1 dB point at 0.7127 of its knee,
 P1dB to IIP3, the bisection's error of about 0.015 dB at the figures met and at the planted fault's,
 the band-pass's settling within the 8 ns runs, and the RANGE blend. Not checked by it: CPU time,
 OSDI noise in ngspice, and the supply lead's envelope time against the 8 ns runs.
+
+Review of the signed-off circuit
+--------------------------------
+
+After the specification was signed off, the extracted core was read and run at the three corners
+by one reviewer, and the views were tried as a user of the IP would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E8
+     - No protection device on any pin. A 2 kV human-body zap into RFIN (100 pF, 1.5 kohm) drove
+       1.22 A through L1, RFIN peaked at 9.0 V and Q1's base-emitter junction saw -9 V (vbe_max
+       1.6 V).
+     - blocks use
+     - ESD block on RFIN and VDD (kit 2 kV diodes, RC-triggered 4000 um hv NMOS clamp), drawn as
+       its own cell; the coils' DC resistance modelled (G1). RANGE and RFOUT stay on the die, as
+       the datasheet says. RFIN reaches 2 kV at tt and slow_cold and 1.5 kV at fast_hot (G2).
+     - Own rows esd_rfin_* and esd_vdd_* (bench esd), fault esd_trigger_swapped on esd_vdd_clamp;
+       ``signoff run signoff/esd.toml`` (DRC, LVS, row esd_rfin_cap). The RFIN rows are pending
+       at fast_hot.
+   * - P1
+     - 10 mV of ripple ahead of the supply lead reached RFOUT at 8 to 13 mV from 10 to 500 MHz and
+       19 to 23 mV near 1 GHz, where the lead rang with the 24 pF bypass.
+     - degrades
+     - The gain stage and L3 return to VTANK, fed from VDD through 15 ohm and bypassed there, so
+       the follower no longer copies the supply and the lead is damped.
+     - Own row supply_ripple (bench ripple), at most 0 dB from 10 MHz to 2 GHz.
+   * - O1
+     - After a 50 ns, 0 dBm burst Q1's mean current overshot to 1.75 mA and undershot to 45 %, back
+       after about 300 ns; Q1's VCE peaked at 2.4 to 2.6 V.
+     - degrades
+     - The row for the sensor's own short transmit pulse is met as the circuit stands, so the loop
+       was left alone; the long burst's recovery is stated in the datasheet.
+     - Own row overload_recovery (bench recovery, 2 ns at -10 dBm, gain within 1 dB after 10 ns);
+       the long case is ``benches/recovery_long.sp``, outside CI.
+   * - U1
+     - A 1 us dip of VDD to 0.9 V: on the return Q1 surged to 1.6 to 1.8 mA and the supply current
+       to 12.7 to 13.2 mA for about 120 ns, because the helper PMOS's gate lagged VDD.
+     - degrades
+     - The helper stage runs at twice the current (11 kohm load, 64 um NMOS), so its load lifts the
+       PMOS's gate with the supply, and the Miller capacitor is 4 pF with a 3.2 kohm nulling rppd.
+     - Own rows brownout_supply_current (4 mA) and brownout_recovery (5 %), bench brownout; row
+       bias_loop.
+   * - V2
+     - The model's card of each corner lived only in a run folder; the Touchstone files had six
+       points in the band and stopped at 20 GHz.
+     - wrong view
+     - ``make cards`` writes model/lna_CORNER.spice with its generator named; ``make touchstone``
+       writes a linear grid from 0.1 to 40 GHz (41 points in the band) from its own bench.
+     - ``tests/test_cards.py`` (each card compiled and run) and the grid tests in
+       ``tests/test_sparams.py``.
+
+Review of the change for protected pins
+---------------------------------------
+
+The plan for the findings above (ESD block, damped bypass, brown-out fix, new rows) was reviewed by
+a fresh reviewer who read only the specification and the changed plan, with scratch decks of its
+own around the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - +2 kV into RFIN at tt: with two or four npn13G2 units lifting B1 from RFIN, Q1 still saw
+       2.9 or 2.1 V of reverse VBE, and the units and VB1's sinks carried 29 mA each (tens of
+       times their rating). The cause is L1's 7.42 ohm, its Q = 10 loss reused as DC resistance.
+     - blocks use
+     - Coil models with a DC resistance (1.0, 1.5 and 1.3 ohm) and a skin-effect section that keeps
+       Q = 10 at 7.875 GHz; no device on B1. Reverse VBE 1.46 V at 2 kV.
+     - Rows esd_rfin_q1_vbe and every row of the specification (design notes, coil DC resistance).
+   * - G2
+     - -2 kV into RFIN against VDD: Q1 conducts forward from VDD through L3 at a VCE of 5.7 V,
+       0.7 W; VB1 is dragged 2.3 to 2.5 V below GND.
+     - blocks use
+     - With the new coils Q1 still conducts 0.09 to 0.12 A at 3.2 to 3.3 V (tt, slow_cold) and the
+       fast_hot run stops at 29 ns. Every row holds at 1.5 kV at fast_hot. Not fixed: the level
+       reached is stated and the rows are pending.
+     - Rows esd_rfin_* (pending at fast_hot); the bench prints Q1's VCE, current and power per zap.
+   * - G3
+     - +2 kV into VDD: a 2000 um clamp let VDD reach 3.26 V, over the hv devices' 3.0 V.
+     - misses a row
+     - 4000 um clamp with a 1.6 us trigger and a 200 um trigger PMOS: 2.26 to 2.32 V.
+     - Rows esd_vdd_clamp and esd_vdd_gates.
+   * - G4
+     - A damped bypass alone needs about 45 pF for a Q below 1 and still leaves RFOUT about 0.3 to
+       1 dB above the ripple, since the follower copies VDD.
+     - misses a row
+     - Tank supply filter (VTANK behind 15 ohm) in place of more bypass.
+     - Row supply_ripple.
+   * - G5
+     - A capacitor from VDD to the helper PMOS's gate either cost phase margin (23 to 47 degrees) or
+       left the supply peak above 4 mA; 60 pF of MIM would be needed.
+     - misses a row
+     - No capacitor: the helper stage's load current was doubled so that the gate follows the
+       supply, and the Miller capacitor trimmed.
+     - Rows brownout_supply_current, brownout_recovery and bias_loop.
+   * - G6
+     - The RFIN-to-B1 units and the diodes add 76 fF at RFIN, all of XCIN's 75 fF.
+     - wrong figure
+     - No units on B1. The drawn cell has 80 to 84 fF (the diode PCells' own metal adds 28 fF);
+       XCIN is 21 fF.
+     - Rows s11_high, s11_low, s11_high_mismatch and esd_rfin_cap.
+
+Checked and found sound in that review: the clamp stays off through the 100 us ramp and the
+return from a 0.9 V dip (5 to 9 uA, gate under 8 mV), leaks 63 nA at 1.65 V and 105 C, and holds
+a zap for the whole run; a -2 kV zap into VDD stops at -0.81 V on the substrate diodes; the
+diodes cost about 0.01 dB of NF; headroom at 1.35 V and -40 C is unchanged. Not checked by it:
+mu to 100 GHz with the change, latch-up and substrate injection, CDM and tester parasitics.

@@ -18,24 +18,29 @@ device runs from a PTAT current, so gm = IC/VT and the match holds over temperat
 drives an LC tank, and an emitter follower drives the sampler. In the low range an hv NMOS switch
 connects a MIM-coupled rppd across the tank. A 100 ohm rppd and 30 fF MIM from Q1's base to GND keep
 the input stable above the band, where the secondary's leakage inductance would otherwise give the
-emitter a negative resistance.
+emitter a negative resistance. The gain stage and the tank coil return to VTANK, which 15 ohm and
+24 pF of bypass filter from VDD, so supply ripple does not pass through the follower to RFOUT. The
+pins that face the chip's pads, RFIN and VDD, are protected by the kit's 2 kV diodes and an
+RC-triggered hv NMOS clamp in the ESD cell.
 
 ```
-  VDD ──┬───────────────────────────────┬──────────────┐
-        │                         L3 ‖ CT ‖ RDQ        │
-  [ptat_ref]──IREF──►[bias_mirror]      │ C1           │
-                       │ VB1  │ VBT     ├──►[buffer]───┴──► RFOUT ──► sampler (100 ohm + 200 fF)
-                       │      └─────────┼──►  tail
-                      L2 (secondary, inverted, k = 0.7)  │
-                       │ B1 ── 100 ohm ── 30 fF ── GND   │
-                       │            [gain_stage]: Q1 (8 units) with the mirror's 4 reference units,
-  RFIN ── E1 ──────── Q1 emitter      input MIM, C1 ─ MIM ─ hv NMOS ─ rppd ─ GND (gate: RANGE ─► inverter)
+  VDD ──┬──────────────────── 15 ohm ── VTANK (24 pF) ──┬──────────────┐
+        │                                    L3 ‖ CT ‖ RDQ             │
+  [ptat_ref]──IREF──►[bias_mirror]                 │ C1                │
+        │              │ VB1  │ VBT                ├──►[buffer]────────┴──► RFOUT ──► sampler (100 ohm + 200 fF)
+     [esd] clamp       │      └────────────────────┼──►  tail
+        │             L2 (secondary, inverted, k = 0.7)
+        │              │ B1 ── 100 ohm ── 30 fF ── GND
+        │              │            [gain_stage]: Q1 (8 units) with the mirror's 4 reference units,
+  RFIN ─┴─ [esd] diodes ── Q1 emitter   input MIM, C1 ─ MIM ─ hv NMOS ─ rppd ─ GND (gate: RANGE ─► inverter)
            └── L1 (primary) ── GND
 ```
 
-L1 (1.5 nH), L2 (2.3 nH) and L3 (2.0 nH) are lumped coil models with Q = 10 at 7.875 GHz
-(`circuit/coils.spice`). Everything else is the active core, `circuit/lna_core.spice`, drawn by
-`layout/lna_core.py` in 360 x 446 um:
+L1 (1.5 nH), L2 (2.3 nH) and L3 (2.0 nH) are lumped coil models with Q = 10 at 7.875 GHz and a DC
+resistance of 1.0, 1.5 and 1.3 ohm (`circuit/coils.spice`). The integrator draws them and must rate
+L1 for the 1.2 A of a 2 kV zap into RFIN. The ESD cell (`circuit/esd.spice`, drawn by
+`layout/esd.py` in 166 x 144 um) sits at the core's RFIN and VDD pins. Everything else is the
+active core, `circuit/lna_core.spice`, drawn by `layout/lna_core.py` in 360 x 446 um:
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
@@ -49,48 +54,76 @@ C1 on the south, RFOUT on the east and VDD on the north.
 
 ## Results
 
-Figures of the extracted core (Magic's capacitance extraction of the drawn layout, with the coil
-models around it) from `signoff run signoff/lna.toml` on the commit that carries this table, with
-the supply fed through 1 nH and 0.2 ohm and RFOUT loaded by the sampler's 100 ohm rppd and 200 fF
-cap_cmim. Corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V, -40 C, wcs passives and HBT), fast_hot
-(ff, 1.65 V, 105 C, bcs). Mismatch rows hold 10 fixed-seed samples at each corner named.
+Figures of the extracted core (Magic's capacitance extraction of the drawn layout, the ESD cell's
+own netlist with Magic's wiring, and the coil models around them) from `signoff run
+signoff/lna.toml` on the tree of this commit before its last edits to the ESD fault, the pending
+list and the documents. The supply is fed through 1 nH and 0.2 ohm and RFOUT is loaded by the
+sampler's 100 ohm rppd and 200 fF cap_cmim. Corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
+-40 C, wcs passives and HBT), fast_hot (ff, 1.65 V, 105 C, bcs). Mismatch rows hold 10
+fixed-seed samples. "Worst" is the worst value over the corners (and samples) that the row names;
+the P1dB rows come from the behavioural model, every other row from the transistors. The ESD rows
+zap the unpowered IP from 100 pF and 1.5 kohm at +-2 kV; both pins reach 2 kV at every corner.
+The table is the run's own `spec/table.md`.
 
-| Row | Limit | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|---|
-| High-range gain at 7.875 GHz | 12 min | 18.56 | 16.99 | 19.25 | dB |
-| High-range gain, least in band | 10 min | 16.46 | 14.01 | 16.48 | dB |
-| High-range gain, 10 mismatch samples | 12 min | 17.74 to 19.90 | 16.23 to 18.19 | 18.39 to 20.66 | dB |
-| Gain step | 8 to 12 | 10.69 | 10.05 | 10.50 | dB |
-| Gain step, 10 mismatch samples at tt | 8 to 12 | 10.57 to 10.84 | | | dB |
-| S11 in band, high range | -8 max | -14.2 | -15.3 | -13.1 | dB |
-| S11 in band, high range, 10 mismatch samples | -8 max | -11.8 | -12.8 | -11.0 | dB |
-| S11 in band, low range | -8 max | -18.9 | -19.2 | -17.7 | dB |
-| NF at 7.875 GHz, high range | 5 max (4 stretch at tt) | 3.56 | 3.27 | 3.88 | dB |
-| mu, 0.5 to 20 GHz, high / low range | 1.1 min | 2.41 / 2.44 | 2.36 / 2.39 | 2.26 / 2.37 | |
-| mu, 0.5 to 100 GHz, high / low range | 1.1 min | 1.155 / 1.156 | 1.131 / 1.132 | 1.184 / 1.186 | |
-| mu, 1 MHz to 0.5 GHz, both ranges | 1 min | 1.117 | 1.133 | 1.102 | |
-| Greatest \|S11\|, 15 to 45 GHz, high / low range | 0.9 max | 0.78 / 0.78 | 0.81 / 0.81 | 0.74 / 0.74 | |
-| Kick ringing decay in 10 ns behind 0.5 / 1 / 2 nH | 20 min | 153 / 149 / 149 | 143 / 143 / 140 | 137 / 160 / 150 | dB |
-| Transient gain, -40 dBm tone | 12 min | 18.52 | 16.86 | 19.30 | dB |
-| Input device current after a 100 us ramp | 100 to 500 | 213 | 150 | 300 | uA |
-| Supply current at 1.5 V, 27 C | 4 max | 1.87 | | | mA |
-| Bias helper phase margin | 45 min | 85 | 83 | 82 | deg |
-| Rejection at 5.8 GHz (stretch) | 10 min | 9.8 | 8.0 | 9.2 | dB |
-| Input P1dB at 7.875 GHz, high range (model) | -35 min | -24.76 | -26.74 | -21.97 | dBm |
-| Input P1dB at 7.875 GHz, low range (model) | -35 min | -14.38 | -16.97 | -11.65 | dBm |
-| Model against transistors, gain at 7.875 GHz, larger error of the two ranges | 1 max | 0.025 | 0.034 | 0.012 | dB |
-| Model P1dB against the transistors' own, larger error of the two ranges (project row) | 0.5 max | 0.063 | 0.164 | 0.035 | dB |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| high-range voltage gain V(RFOUT)/V(RFIN) at 7.875 GHz | at least 12 | 16.649 | dB | slow_cold | 16.649 | 19.828 | met |
+| high-range voltage gain, least value from 7.375 to 8.375 GHz | at least 10 | 13.5 | dB | slow_cold | 13.5 | 17.257 | met |
+| gain step between the ranges at 7.875 GHz | at least 8, at most 12 | 11.086 | dB | fast_hot | 9.914 | 11.086 | met |
+| gain step between the ranges at 7.875 GHz, fixed-seed mismatch samples | at least 8, at most 12 | 11 | dB | tt sample 4 | 10.718 | 11 | met |
+| input reflection, greatest value from 7.375 to 8.375 GHz, high range | at most -8 | -12.014 | dB | fast_hot | -13.879 | -12.014 | met |
+| input reflection, greatest value from 7.375 to 8.375 GHz, low range | at most -8 | -16.665 | dB | fast_hot | -17.831 | -16.665 | met |
+| noise figure at 7.875 GHz, high range, coil losses included | at most 5 | 3.9421 | dB | fast_hot | 3.3871 | 3.9421 | met |
+| least mu factor from 0.5 to 20 GHz, high range, 50 ohm ports | at least 1.1 | 1.999 |  | fast_hot | 1.999 | 2.3619 | met |
+| least mu factor from 0.5 to 20 GHz, low range, 50 ohm ports | at least 1.1 | 2.3348 |  | fast_hot | 2.3348 | 2.4212 | met |
+| input 1 dB compression point at 7.875 GHz, high range, behavioural model | at least -35 | -26.106 | dBm | slow_cold | -26.106 | -22.453 | met |
+| input 1 dB compression point at 7.875 GHz, low range, behavioural model | at least -35 | -16.538 | dBm | slow_cold | -16.538 | -11.469 | met |
+| model against transistors, gain at 7.875 GHz, larger error of the two ranges | at most 1 | 0.036847 | dB | slow_cold | 0.020594 | 0.036847 | met |
+| VDD current at 1.5 V and 27 C, taken at the end of the start-up transient | at most 4 | 1.8943 | mA | tt | 1.8943 | 1.8943 | met |
+| input device current after a 100 us supply ramp from 0 V, neither stuck nor run away | at least 100, at most 500 | 165.43 | uA | slow_cold | 165.43 | 333.32 | met |
+| phase margin of the beta-helper loop that drives the input device's base | at least 45 | 75.66 | deg | fast_hot | 75.66 | 82.264 | met |
+| whole circuit in transient, high-range gain of a 7.875 GHz tone from 50 ohm | at least 12 | 18.597 | dB | tt | 18.597 | 18.597 | met |
+| whole circuit in transient, high-range gain of a 7.875 GHz tone from 50 ohm | at least 12 | 16.508 | dB | slow_cold | 16.508 | 19.846 | met |
+| high-range gain at 5.8 GHz below the least in-band gain | at least 10 | 7.0723 | dB | slow_cold | 7.0723 | 9.636 | missed (stretch) |
+| noise figure at 7.875 GHz, high range, typical corner | at most 4 | 3.6503 | dB | tt | 3.6503 | 3.6503 | met (stretch) |
+| VB1 shift under a -25 dBm tone in the high range, the helper holding Q1's base | at least -10, at most 10 | -0.36348 | mV | fast_hot | -0.36348 | -0.36348 | met |
+| VB1 shift under a -15 dBm tone in the low range | at least -10, at most 10 | -0.44173 | mV | fast_hot | -0.44173 | -0.44173 | met |
+| Q1 mean current under a -15 dBm tone in the low range, no runaway | at least 100, at most 1500 | 978.77 | uA | fast_hot | 978.77 | 978.77 | met |
+| RFOUT settled within 2 mV after RANGE falls with the shunt node charged to 0.9 VDD | at most 20 | 6.605 | ns | slow_cold | 3.383 | 6.605 | met |
+| RFOUT settled within 2 mV after RANGE rises again | at most 20 | 0.161 | ns | tt | 0.159 | 0.161 | met |
+| high-range gain at 7.875 GHz run again after the low range, less the first run, same mismatch sample | at least -0.001, at most 0.001 | 0 | dB | tt sample 1 | 0 | 0 | met |
+| least mu factor from 0.5 to 100 GHz, high range, 50 ohm ports | at least 1.1 | 1.1303 |  | slow_cold | 1.1303 | 1.1832 | met |
+| least mu factor from 0.5 to 100 GHz, low range, 50 ohm ports | at least 1.1 | 1.131 |  | slow_cold | 1.131 | 1.1849 | met |
+| least mu factor from 1 MHz to 0.5 GHz, high range, unconditionally stable | at least 1 | 1.1023 |  | fast_hot | 1.1023 | 1.1327 | met |
+| least mu factor from 1 MHz to 0.5 GHz, low range, unconditionally stable | at least 1 | 1.1023 |  | fast_hot | 1.1023 | 1.1327 | met |
+| greatest \|S11\| from 15 to 45 GHz, high range: margin from negative input resistance | at most 0.9 | 0.83204 |  | slow_cold | 0.81402 | 0.83204 | met |
+| greatest \|S11\| from 15 to 45 GHz, low range: margin from negative input resistance | at most 0.9 | 0.83134 |  | slow_cold | 0.81316 | 0.83134 | met |
+| greatest \|S11\| from 15 to 45 GHz, low range, fixed-seed mismatch samples | at most 0.9 | 0.83881 |  | slow_cold sample 2 | 0.80292 | 0.83881 | met |
+| ringing at RFOUT after a 20 ps kick into RFIN, 0.5 nH and 150 fF of pad, decay within 10 ns | at least 20 | 127.6 | dB | fast_hot | 127.6 | 134.41 | met |
+| ringing at RFOUT after a 20 ps kick into RFIN, 1 nH and 150 fF of pad, decay within 10 ns | at least 20 | 127.33 | dB | fast_hot | 127.33 | 135.35 | met |
+| ringing at RFOUT after a 20 ps kick into RFIN, 2 nH and 150 fF of pad, decay within 10 ns | at least 20 | 128.56 | dB | fast_hot | 128.56 | 138.66 | met |
+| input reflection, greatest value from 7.375 to 8.375 GHz, high range, fixed-seed mismatch samples | at most -8 | -10.38 | dB | fast_hot sample 4 | -16.106 | -10.38 | met |
+| high-range voltage gain at 7.875 GHz, fixed-seed mismatch samples | at least 12 | 15.605 | dB | slow_cold sample 2 | 15.605 | 21.103 | met |
+| model's input P1dB against the transistors' own at 7.875 GHz, larger error of the two ranges | at most 0.5 | 0.17997 | dB | slow_cold | 0.017257 | 0.17997 | met |
+| Q1's peak reverse base-emitter voltage, 2 kV zaps of both signs into RFIN against GND and against VDD (vbe_max) | at most 1.6 | 1.4783 | V | slow_cold | 1.4331 | 1.4783 | met |
+| Q1's peak collector-base voltage, 2 kV zaps into RFIN (vbc_max) | at most 5.1 | 0.91795 | V | slow_cold | 0.80878 | 0.91795 | met |
+| greatest gate-to-source or gate-to-drain voltage of any hv MOS, 2 kV zaps into RFIN (VGS_MAX, VGD_MAX) | at most 3 | 2.299 | V | slow_cold | 2.2242 | 2.299 | met |
+| peak VDD against GND, 2 kV zaps into RFIN (VDS_MAX) | at most 3 | 2.299 | V | slow_cold | 2.2242 | 2.299 | met |
+| peak reverse voltage of the diode from GND to RFIN, RFIN against GND, 2 kV zaps into RFIN (bv of diodevss_2kv) | at most 11.28 | 1.2283 | V | slow_cold | 1.2282 | 1.2283 | met |
+| peak reverse voltage of the diode from RFIN to VDD, VDD against RFIN, 2 kV zaps into RFIN (bv of diodevdd_2kv) | at most 11.81 | 3.4115 | V | slow_cold | 3.2933 | 3.4115 | met |
+| peak VDD against GND, 2 kV zaps of both signs into VDD against GND (VDS_MAX); zaps into RFIN at 300 V in this run | at most 3 | 2.3444 | V | slow_cold vzap_rfin=300 | 2.2884 | 2.3444 | met |
+| greatest gate-to-source or gate-to-drain voltage of any hv MOS, 2 kV zaps into VDD (VGS_MAX, VGD_MAX); zaps into RFIN at 300 V in this run | at most 3 | 2.3444 | V | slow_cold vzap_rfin=300 | 2.2884 | 2.3444 | met |
+| Q1's peak collector-base voltage, 2 kV zaps into VDD (vbc_max); zaps into RFIN at 300 V in this run | at most 5.1 | 1.7332 | V | slow_cold vzap_rfin=300 | 1.4644 | 1.7332 | met |
+| largest V(RFOUT) over the ripple ahead of the 1 nH and 0.2 ohm supply lead, 10 MHz to 2 GHz, high range | at most 0 | -0.39952 | dB | fast_hot | -0.74697 | -0.39952 | met |
+| high-range gain of a -50 dBm tone 10 ns after a 2 ns burst at -10 dBm, both at 7.875 GHz, less its gain before the burst | at least -1, at most 1 | 0.091593 | dB | tt | 0.064624 | 0.091593 | met |
+| peak supply current through a 1 us dip of VDD to 0.9 V with 100 ns edges and its return | at most 4 | 3.4358 | mA | fast_hot | 1.8783 | 3.4358 | met |
+| Q1's current 1 us after the dip's return against its value before the dip | at least -5, at most 5 | 1.0094e-07 | % | fast_hot | -9.5474e-08 | 1.0094e-07 | met |
 
-The input device current is read through L1 with the 50 ohm source connected, which takes about 13 %
-of the emitter's DC current. The kick decays to ngspice's numerical floor within 10 ns, hence the
-large figures. The P1dB rows come from the behavioural model, whose parameters the model bench takes
-at each corner from the extracted core: the gain and band of each range, the input noise, and the
-transistors' own -1 dB level found by bisection over short transients. The transistor compression
-sweep at tt and the model's sweeps at every corner (with IIP3) are in `doc/sweeps.md`. The schematic
-alone has none of the drawn core's parasitics (about 57 fF on C1, 25 fF on B1 and 24 fF on RFIN), so
-its tank peaks near 9.4 GHz: at tt it reads 12.1 dB of gain, a 6.6 dB step, -20.7 dB of S11 and
-4.07 dB of NF (`signoff sim signoff/lna.toml ac --corner tt --schematic`, likewise noise), and it is
-not the view that is signed off. The crossings of the ranges are in `doc/crossings.md`.
+That run ended SIGNOFF FAIL on two items that this commit mends: the first ESD fault patched the
+schematic alone and could not be judged against the drawn cell (replaced, see the design notes),
+and a pending row for the RFIN zaps at fast_hot had nothing under it once the tank supply filter
+was in (removed). `signoff run signoff/lna_core.toml` and `signoff run signoff/esd.toml` ended
+SIGNOFF PASS in the same run.
 
 `make` writes the typical figures of every bench to `doc/results_tt.md`.
 
@@ -104,7 +137,8 @@ make model    # build/lna.osdi from model/lna.va (OpenVAF)
 make crossings  # every bench at the crossings of the ranges, doc/crossings.md (outside CI)
 make sweeps     # compression and two-tone sweeps, doc/sweeps.md and its plot (outside CI)
 make datasheet  # the datasheet's tables and plots from fresh runs (outside CI)
-make touchstone # build/touchstone/lna_CORNER_RANGE.s2p, both ranges, three corners (outside CI)
+make touchstone # build/touchstone/lna_CORNER_RANGE.s2p, linear 0.1 to 40 GHz, both ranges, three corners (outside CI)
+make cards      # model/lna_CORNER.spice, the model's card of each corner from the model bench (outside CI)
 ```
 
 Both of the first two commands set up what they need on a fresh machine (a Python venv in `.venv`
@@ -113,8 +147,7 @@ IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF (`openvaf`), which compiles the behavi
 KLayout's Python module in `$PYTHON_EXE` (by default `/opt/eda/bin/python3`), which places the
 kit's PCells, and the sign-off command `signoff`, which checks the drawn core's DRC, LVS and
 extraction and judges every row of the specification at every corner. Only a run whose last line
-reads SIGNOFF PASS is signed off. Today both `signoff run signoff/lna_core.toml` and `signoff run
-signoff/lna.toml` end SIGNOFF PASS. `signoff/pending` holds only the stretch row rejection_5g8, which
+reads SIGNOFF PASS is signed off. `signoff/pending` holds only the stretch row rejection_5g8, which
 is missed and gates nothing. `.ci/run` runs `make test`, prints that list and the time it took.
 
 ## Layout of the project
