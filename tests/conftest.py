@@ -1,12 +1,17 @@
-"""Shared ngspice runner of the tests."""
+"""Shared ngspice runner and post-module helpers of the tests."""
 
+import os
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
 
 
 def run_ngspice(deck, folder):
@@ -26,3 +31,34 @@ def rc_sample(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc_sample")
     run_ngspice(CASES / "rc_sample.sp", folder)
     return folder / "rc_sample.raw"
+
+
+def run_module(module, bench, folder, timeout):
+    """Run `python -m module bench` with SIGNOFF_DIR at folder (unset for None)."""
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", module, bench],
+                          cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def module_figures(module, bench, folder, timeout):
+    """Run a post module, check every line's form, return name -> float."""
+    proc = run_module(module, bench, folder, timeout)
+    assert proc.returncode == 0, proc.stderr
+    result = {}
+    for line in proc.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        assert match, f"not a 'name = number' line: {line!r}"
+        result[match.group(1)] = float(match.group(2))
+    return result
+
+
+def assert_module_fails(module, bench, folder, message, timeout):
+    """A post module run that must fail, print nothing and name its reason."""
+    proc = run_module(module, bench, folder, timeout)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert re.search(message, proc.stderr), proc.stderr

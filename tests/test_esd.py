@@ -1,20 +1,15 @@
 """The ESD post script on synthetic zaps with known peaks, its refusals, and
 its list of hv MOS against the circuit files."""
 
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import ROOT, assert_module_fails, module_figures
 from lnameas import esd
 from lnameas.raw import write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
-LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
 
 T = np.linspace(0.0, esd.T_STOP, 4001)
 SHAPE = (1 - np.exp(-T / 5e-9)) * np.exp(-T / 150e-9)
@@ -70,30 +65,12 @@ def all_files(folder, peaks=None, **kwargs):
         zap_file(folder, tag, (peaks or {}).get(tag), **kwargs)
 
 
-def run_esd(folder):
-    env = dict(os.environ)
-    env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "lnameas.esd", "esd"],
-                          cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=120)
-
-
 def figures(folder):
-    proc = run_esd(folder)
-    assert proc.returncode == 0, proc.stderr
-    result = {}
-    for line in proc.stdout.splitlines():
-        match = LINE.match(line)
-        assert match, f"not a 'name = number' line: {line!r}"
-        result[match.group(1)] = float(match.group(2))
-    return result
+    return module_figures("lnameas.esd", "esd", folder, 120)
 
 
 def assert_fails(folder, message):
-    proc = run_esd(folder)
-    assert proc.returncode != 0
-    assert proc.stdout == ""
-    assert re.search(message, proc.stderr), proc.stderr
+    assert_module_fails("lnameas.esd", "esd", folder, message, 120)
 
 
 @pytest.mark.parametrize("extracted", [False, True])

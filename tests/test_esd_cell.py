@@ -1,43 +1,28 @@
 """The ESD cell's capacitance figure on the bench's own deck with known parts, and its refusals."""
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import run_ngspice
+from conftest import ROOT, assert_module_fails, module_figures, run_module, run_ngspice
 from lnameas import esd_cell, post
 from lnameas.raw import write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "esd_cap.sp"
 
 
 def run_post(folder):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "lnameas.esd_cell", "cap"],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    return run_module("lnameas.esd_cell", "cap", folder, 60)
 
 
 def figures(folder):
-    proc = run_post(folder)
-    assert proc.returncode == 0, proc.stderr
-    pairs = (line.split(" = ") for line in proc.stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return module_figures("lnameas.esd_cell", "cap", folder, 60)
 
 
 def assert_fails(folder, message):
-    proc = run_post(folder)
-    assert proc.returncode != 0
-    assert proc.stdout == ""
-    assert re.search(message, proc.stderr), proc.stderr
+    assert_module_fails("lnameas.esd_cell", "cap", folder, message, 60)
 
 
 def bench_with(folder, parts):

@@ -1,49 +1,28 @@
 """The post script's command line on synthetic raw files with known figures,
 and its refusals."""
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import assert_module_fails, module_figures, run_module
 from lnameas import post, sparams
 from lnameas.raw import write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
-LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
 
 
 def run_post(bench, folder):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "lnameas.post", bench],
-                          cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=60)
+    return run_module("lnameas.post", bench, folder, 60)
 
 
 def figures(bench, folder):
-    """Run the CLI, check every line's form, return name -> float."""
-    proc = run_post(bench, folder)
-    assert proc.returncode == 0, proc.stderr
-    result = {}
-    for line in proc.stdout.splitlines():
-        match = LINE.match(line)
-        assert match, f"not a 'name = number' line: {line!r}"
-        result[match.group(1)] = float(match.group(2))
-    return result
+    return module_figures("lnameas.post", bench, folder, 60)
 
 
 def assert_fails(bench, folder, message):
-    proc = run_post(bench, folder)
-    assert proc.returncode != 0
-    assert proc.stdout == ""
-    assert re.search(message, proc.stderr), proc.stderr
+    assert_module_fails("lnameas.post", bench, folder, message, 60)
 
 
 # ac: gain and S11 shapes with known worst points

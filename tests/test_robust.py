@@ -1,49 +1,28 @@
 """The supply and overload post script on synthetic raw files with known
 figures, and its refusals."""
 
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import assert_module_fails, module_figures, run_module
 from lnameas import post, robust
 from lnameas.raw import write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
-LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
 F0 = post.F0
 
 
 def run_robust(bench, folder):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "lnameas.robust", bench],
-                          cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=120)
+    return run_module("lnameas.robust", bench, folder, 120)
 
 
 def figures(bench, folder):
-    proc = run_robust(bench, folder)
-    assert proc.returncode == 0, proc.stderr
-    result = {}
-    for line in proc.stdout.splitlines():
-        match = LINE.match(line)
-        assert match, f"not a 'name = number' line: {line!r}"
-        result[match.group(1)] = float(match.group(2))
-    return result
+    return module_figures("lnameas.robust", bench, folder, 120)
 
 
 def assert_fails(bench, folder, message):
-    proc = run_robust(bench, folder)
-    assert proc.returncode != 0
-    assert proc.stdout == ""
-    assert re.search(message, proc.stderr), proc.stderr
+    assert_module_fails("lnameas.robust", bench, folder, message, 120)
 
 
 def uneven_time(t_stop, seed, finest=1 / 100, coarsest=1 / 40):
