@@ -1,7 +1,6 @@
 """The ESD cell's capacitance figure on the bench's own deck with known parts, and its refusals."""
 
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
