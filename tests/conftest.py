@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from lnameas.model_bench import MODEL_SOURCE
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)$")
@@ -23,6 +25,18 @@ def run_ngspice(deck, folder):
     output = proc.stdout + proc.stderr
     assert proc.returncode == 0, output
     assert "rror" not in output, output
+
+
+@pytest.fixture(scope="session")
+def osdi(tmp_path_factory):
+    """The behavioural model, model/lna.va, compiled by OpenVAF."""
+    exe = shutil.which("openvaf")
+    assert exe, "openvaf is not installed; the model cannot be compiled"
+    out = tmp_path_factory.mktemp("osdi") / "lna.osdi"
+    run = subprocess.run([exe, str(ROOT / MODEL_SOURCE), "-o", str(out)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0 and out.is_file(), run.stdout + run.stderr
+    return out
 
 
 @pytest.fixture(scope="session")

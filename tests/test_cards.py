@@ -2,7 +2,6 @@
 committed cards in ngspice."""
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -164,17 +163,6 @@ write ac.raw v(rfout)
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    exe = shutil.which("openvaf")
-    assert exe, "openvaf is not installed; the model cannot be compiled"
-    out = tmp_path_factory.mktemp("osdi") / "lna.osdi"
-    run = subprocess.run([exe, str(ROOT / "model" / "lna.va"), "-o", str(out)],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0 and out.is_file(), run.stdout + run.stderr
-    return out
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -137,17 +136,6 @@ write tone.raw v(rfin) v(rfout)
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    exe = shutil.which("openvaf")
-    assert exe, "openvaf is not installed; the model cannot be compiled"
-    out = tmp_path_factory.mktemp("osdi") / "lna.osdi"
-    run = subprocess.run([exe, str(ROOT / model_bench.MODEL_SOURCE), "-o", str(out)],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0 and out.is_file(), run.stdout + run.stderr
-    return out
 
 
 def run_model(folder, osdi, range_level, f0, emf, vdd=1.5, source_dc=0.0):
