@@ -111,13 +111,18 @@ def probe_netlist(text):
     return "\n".join(out) + "\n", path
 
 
+def holds_cell(netlist_text, cell):
+    """Whether the netlist defines the subcircuit cell."""
+    return re.search(rf"^\.subckt\s+{re.escape(cell)}\b", netlist_text, re.M | re.I) is not None
+
+
 def core_text(netlist_text, root):
     """lna_core's subcircuit for the deck, unless the netlist holds it (drawn).
 
     circuit/lna_core.spice includes the four blocks, which the netlist
     already holds, so its .include lines are left out.
     """
-    if re.search(r"^\.subckt\s+lna_core\b", netlist_text, re.M | re.I):
+    if holds_cell(netlist_text, "lna_core"):
         return ""
     text = (root / "circuit" / "lna_core.spice").read_text()
     return "\n".join(line for line in text.splitlines()
@@ -135,8 +140,7 @@ def lna_text(netlist_text, root):
     for line in (root / "circuit" / "lna.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
-            cell = Path(words[1]).stem
-            if re.search(rf"^\.subckt\s+{re.escape(cell)}\b", netlist_text, re.M | re.I):
+            if holds_cell(netlist_text, Path(words[1]).stem):
                 continue
             line = f".include {root / 'circuit' / words[1]}"
         lines.append(line)
