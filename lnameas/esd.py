@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import post, rf
-from .raw import read_raw
+from .raw import pick_vectors, read_raw
 
 # zaps: tag, zapped pin, reference pin, polarity; one raw file each
 ZAPS = (
@@ -83,11 +83,12 @@ def load_nets(file_name):
     'gnd' is zero."""
     required = ((TIME, ZAP_CURRENT, TESTER, COLLECTOR_FEED)
                 + tuple(NETS.values()))
-    vectors = dict(zip(required, post.load(file_name, *required)))
+    path = os.path.join(post.run_dir(), file_name)
+    present = read_raw(path)
+    vectors = dict(zip(required, pick_vectors(present, path, *required)))
     t = vectors[TIME]
     nets = {net: vectors[name] for net, name in NETS.items()}
     nets["gnd"] = np.zeros_like(t)
-    present = read_raw(os.path.join(post.run_dir(), file_name))
     for net in CORE_NETS:
         found = [name for name in core_names(net) if name in present]
         if len(found) != 1:

@@ -45,7 +45,11 @@ def read_raw(path, rename_repeats=False):
 
 def read_vectors(path, *names):
     """The named vectors of a raw file, in that order; a missing one fails."""
-    vectors = read_raw(path)
+    return pick_vectors(read_raw(path), path, *names)
+
+
+def pick_vectors(vectors, path, *names):
+    """The named vectors of a raw file already read, in that order; a missing one fails."""
     missing = [name for name in names if name not in vectors]
     if missing:
         raise RawFileError(
