@@ -56,14 +56,15 @@ C1 on the south, RFOUT on the east and VDD on the north.
 
 Figures of the extracted core (Magic's capacitance extraction of the drawn layout, the ESD cell's
 own netlist with Magic's wiring, and the coil models around them) from `signoff run
-signoff/lna.toml` on the tree of this commit before its last edits to the ESD fault, the pending
-list and the documents. The supply is fed through 1 nH and 0.2 ohm and RFOUT is loaded by the
-sampler's 100 ohm rppd and 200 fF cap_cmim. Corners: tt (1.5 V, 27 C), slow_cold (ss, 1.35 V,
--40 C, wcs passives and HBT), fast_hot (ff, 1.65 V, 105 C, bcs). Mismatch rows hold 10
-fixed-seed samples. "Worst" is the worst value over the corners (and samples) that the row names;
-the P1dB rows come from the behavioural model, every other row from the transistors. The ESD rows
-zap the unpowered IP from 100 pF and 1.5 kohm at +-2 kV; both pins reach 2 kV at every corner.
-The table is the run's own `spec/table.md`.
+signoff/lna.toml` in `.ci/run` on a clean clone of commit 6b2422f, which ended SIGNOFF PASS with
+49 of 49 items and 5 of 5 faults (1412 s for the whole of CI). The supply is fed through 1 nH and
+0.2 ohm and RFOUT is loaded by the sampler's 100 ohm rppd and 200 fF cap_cmim. Corners: tt (1.5 V,
+27 C), slow_cold (ss, 1.35 V, -40 C, wcs passives and HBT), fast_hot (ff, 1.65 V, 105 C, bcs).
+Mismatch rows hold 10 fixed-seed samples. "Worst" is the worst value over the corners (and
+samples) that the row names; the P1dB rows come from the behavioural model, every other row from
+the transistors. The ESD rows zap the unpowered IP from 100 pF and 1.5 kohm at +-2 kV; both pins
+reach 2 kV at every corner. The table is the run's own `spec/table.md`. `signoff run
+signoff/lna_core.toml` and `signoff run signoff/esd.toml` ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,12 +119,6 @@ The table is the run's own `spec/table.md`.
 | high-range gain of a -50 dBm tone 10 ns after a 2 ns burst at -10 dBm, both at 7.875 GHz, less its gain before the burst | at least -1, at most 1 | 0.091593 | dB | tt | 0.064624 | 0.091593 | met |
 | peak supply current through a 1 us dip of VDD to 0.9 V with 100 ns edges and its return | at most 4 | 3.4358 | mA | fast_hot | 1.8783 | 3.4358 | met |
 | Q1's current 1 us after the dip's return against its value before the dip | at least -5, at most 5 | 1.0094e-07 | % | fast_hot | -9.5474e-08 | 1.0094e-07 | met |
-
-That run ended SIGNOFF FAIL on two items that this commit mends: the first ESD fault patched the
-schematic alone and could not be judged against the drawn cell (replaced, see the design notes),
-and a pending row for the RFIN zaps at fast_hot had nothing under it once the tank supply filter
-was in (removed). `signoff run signoff/lna_core.toml` and `signoff run signoff/esd.toml` ended
-SIGNOFF PASS in the same run.
 
 `make` writes the typical figures of every bench to `doc/results_tt.md`.
 
