@@ -142,8 +142,9 @@ IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF (`openvaf`), which compiles the behavi
 KLayout's Python module in `$PYTHON_EXE` (by default `/opt/eda/bin/python3`), which places the
 kit's PCells, and the sign-off command `signoff`, which checks the drawn core's DRC, LVS and
 extraction and judges every row of the specification at every corner. Only a run whose last line
-reads SIGNOFF PASS is signed off. `signoff/pending` holds only the stretch row rejection_5g8, which
-is missed and gates nothing. `.ci/run` runs `make test`, prints that list and the time it took.
+reads SIGNOFF PASS is signed off. `signoff/pending` holds the stretch row rejection_5g8, which is
+missed and gates nothing, the datasheet and views not yet regenerated after the latest circuit
+changes, and the filter and pseudo-differential versions, which are not built. `.ci/run` runs `make test`, prints that list and the time it took.
 
 ## Layout of the project
 
@@ -154,6 +155,6 @@ is missed and gates nothing. `.ci/run` runs `make test`, prints that list and th
 | `benches/` | ngspice decks: ac, noise, sp, tran, startup, large, kick, ref and the datasheet's noise_parts, with the sampler load and the supply lead |
 | `model/` | `lna.va`, the behavioural model in Verilog-A for OpenVAF |
 | `lnameas/` | measurements read from ngspice's raw files (S-parameters through scikit-rf), the loop and model benches, the sweeps, the crossings report and the datasheet's tables and plots |
-| `signoff/` | the locked limits, the configurations `lna.toml` (whole circuit) and `lna_core.toml` (drawn core), `crossings/`, `sweeps/` and `datasheet/` (runs outside CI) and the pending list |
+| `signoff/` | the locked limits, the configurations `lna.toml` (whole circuit), `lna_core.toml` (drawn core) and `esd.toml` (drawn ESD cell, its own limits), `crossings/`, `sweeps/` and `datasheet/` (runs outside CI) and the pending list |
 | `tests/` | pytest tests of the measurements, their input decks in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its tables and plots, design notes, the design review table, the crossings, the sweeps, the typical results and the layout picture |
