@@ -8,14 +8,14 @@ CORE_GDS := build/gds/lna_core.gds
 ESD_GDS := build/gds/esd.gds
 GDS := $(CORE_GDS) $(ESD_GDS)
 OSDI := build/lna.osdi
-BENCHES := ac noise sp tran startup loop large kick ref model ripple recovery brownout
+BENCHES := ac noise sp tran startup loop range_edges tones kick ref model ripple recovery brownout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches and configurations run side by side; each signoff call spreads
 # its own corners and samples over the cores it is given
 JOBS ?= $(shell nproc)
 SIM_CORES ?= 2
 
-.PHONY: all gds model results sims test pytest signoff crossings sweeps touchstone cards datasheet clean $(addprefix sim-,$(BENCHES)) $(addprefix run-,$(CONFIGS))
+.PHONY: all gds model results sims test pytest signoff views readme-table crossings sweeps touchstone cards datasheet clean $(addprefix sim-,$(BENCHES)) $(addprefix run-,$(CONFIGS))
 
 all: model results
 
@@ -28,12 +28,13 @@ all: model results
 # temporary folder of their own for each script
 gds: $(GDS)
 
-$(CORE_GDS): layout/lna_core.py $(wildcard circuit/*.spice)
+# lna_core.py places and wires the blocks, which are drawn by a file each
+$(CORE_GDS): $(filter-out layout/esd.py,$(wildcard layout/*.py)) $(wildcard circuit/*.spice)
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(CURDIR)/build/tmp/gds $(KLAYOUT_PYTHON) layout/lna_core.py $@ doc/lna_core_layout.png
 
-# esd.py draws with lna_core.py's helpers
-$(ESD_GDS): layout/esd.py layout/lna_core.py circuit/esd.spice
+# esd.py draws with the helpers in draw.py
+$(ESD_GDS): layout/esd.py layout/draw.py circuit/esd.spice
 	mkdir -p build/gds build/tmp/esd
 	TMPDIR=$(CURDIR)/build/tmp/esd $(KLAYOUT_PYTHON) layout/esd.py $@ doc/esd_layout.png
 
@@ -65,7 +66,19 @@ $(addprefix run-,$(CONFIGS)): run-%:
 	@echo "signoff run $*"
 	signoff run $*
 
+# the views are compared only once every configuration has run, under
+# make -j too
 test: pytest signoff
+	$(MAKE) --no-print-directory views
+
+# the committed model cards within 1 % of the run's fit at each corner, and
+# the README's results table equal to the run's own at its printed digits
+views: .venv/stamp
+	$(PYTHON) -m lnameas.views check build/signoff/lna model README.md
+
+# outside CI: the README's results table from the last sign-off run
+readme-table: .venv/stamp
+	$(PYTHON) -m lnameas.views write-readme README.md build/signoff/lna/spec/table.md
 
 # outside CI: every block's shortest bench at the crossings of the ranges
 crossings: .venv/stamp $(GDS)

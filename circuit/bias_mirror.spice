@@ -3,11 +3,13 @@
 .subckt bias_mirror VDD GND IREF VB1 VBT
 
 * helper gain stage, holds the reference collector near one VGS
-* 11 kohm load, about 70 uA. The load's current is what lifts helper_drain
-* after a supply dip: with 22 kohm it slewed at about the 6 mV/ns of a
-* 100 ns return from 0.9 V, the loop railed and Q1 surged to 1.7 mA.
 XMN helper_drain IREF GND GND sg13_hv_nmos w=64u l=1u ng=8 as=10.4p ad=6.08p ps=70u pd=67u
-XRLD VDD helper_drain GND rppd w=0.5u l=21.5u
+
+* diode load, XMP mirrors it one to one
+* The earlier 11 kohm load held helper_drain still while VDD moved, so a
+* supply returning from 0.9 V in 10 ns put 0.75 V more on XMP's VSG and Q1
+* surged to 5 mA. The diode keeps XMP's VSG with VDD whatever the edge.
+XMPD helper_drain helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 
 * helper output, sources the VB1 sink and both base currents
 XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
@@ -18,15 +20,14 @@ XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p p
 XQSINKa VB1 VB1 GND GND npn13G2 Nx=1
 XQSINKb VB1 VB1 GND GND npn13G2 Nx=1
 
-* Miller compensation across the helper stage, 4 pF
-* The four reference units give the loop a shelf above the Miller zero
-* whose level follows the nulling resistor. With the helper stage at twice
-* its first current, 4.2 kohm left the crossing on the shelf near 110 MHz
-* (62 to 68 degrees); 3.2 kohm brings it back to about 70 MHz and stays well
-* above 1/gm of XMN. Every supply edge drives C dV/dt into IREF, so 4 pF
-* rather than 6 pF also trims Q1's surge after a dip.
+* compensation at the reference collector, 4 pF and 1.6 kohm to GND
+* With the diode load the helper stage has a gain near one, so Miller
+* multiplication is gone and the reference collector is the dominant pole
+* on its own. 1.6 kohm puts the crossing near 75 MHz with 75 to 80 degrees;
+* without it the margin was better but Q1 overshot to 0.9 mA on restarting
+* after an interruption to 0 V. 8 pF bought nothing over 4 pF here.
 XCC IREF comp_mid cap_cmim w=51.6u l=51.6u
-XRZ comp_mid helper_drain GND rppd w=0.5u l=6u
+XRZ comp_mid GND GND rppd w=0.5u l=3u
 
 * RF ground for the secondary's cold end, 5 pF keeps it under 5 ohm at cap bcs
 XCVB VB1 GND cap_cmim w=57.7u l=57.7u

@@ -15,23 +15,17 @@ XBUF VDD GND C1 RFOUT vbt buffer
 * tank supply
 * The follower copies C1, and L3 ties C1 to its supply at DC, so ripple on
 * that supply reaches RFOUT one to one. The gain stage and L3 therefore
-* return to VTANK, fed from VDD through 15 ohm, which also damps the lead:
-* with the bypass straight on VDD the lead rang near 1 GHz with a Q of 1.6
-* to 2.1. At 20 ohm the lead's resonance with VDD's own capacitance would
-* reach a Q of 1 once VDD carries 1.5 pF more (a clamp, say); at 15 ohm it
-* takes about 2.5 pF. About 0.3 mA of Q1's current drops 4 mV across it.
-XRTANK VDD VTANK GND rppd w=40u l=2u
+* return to VTANK, fed from VDD through 330 ohm. The resistor also keeps Q1
+* out of an ESD zap: a -2 kV zap into RFIN against VDD holds RFIN near
+* -1.1 V while the clamp holds VDD near 2.3 V, and at 15 ohm Q1 carried
+* 0.1 A. Q1's 0.25 mA drops about 80 mV across it.
+XRTANK VDD VTANK GND rppd w=2u l=2.2u
 
-* bypass of the tank supply
-* 4 pF undamped for the RF return of the tank
-XCBYP_RF VTANK GND cap_cmim w=51.6u l=51.6u
-* 20 pF behind 5 ohm, the tank's return as it was on VDD (24 pF straight
-* raised the gain by 0.7 dB and the step to 11.6 dB at fast_hot); four
-* 5 pF MIMs because the kit allows at most 5625 um2 in one MIM
-XCBYPa VTANK bypass_mid cap_cmim w=57.7u l=57.7u
-XCBYPb VTANK bypass_mid cap_cmim w=57.7u l=57.7u
-XCBYPc VTANK bypass_mid cap_cmim w=57.7u l=57.7u
-XCBYPd VTANK bypass_mid cap_cmim w=57.7u l=57.7u
-XRBYP bypass_mid GND GND rppd w=40u l=0.5u
+* RF return of the tank, 2 pF
+* Every picofarad here is recharged when the supply returns. The 20 pF that
+* once sat here behind 5 ohm drew 2 mA more at a 10 ns return from 0.9 V,
+* and 2 pF rather than 4 pF takes another 0.13 mA off that peak at fast_hot
+* for less than 0.4 dB of gain.
+XCBYP_RF VTANK GND cap_cmim w=36.5u l=36.5u
 
 .ends lna_core

@@ -14,7 +14,10 @@ common-base stage would need. Q1 runs from a PTAT current through a beta-helper 
 gm = IC/VT and the match hold over temperature and supply. The collector drives a tank (L3 with a
 MIM and a loss rppd), and an emitter follower drives the sampler. In the low range an sg13_hv NMOS
 switch connects a MIM-coupled rppd across the tank. A 100 ohm rppd and 30 fF MIM from Q1's base to
-GND keep the input stable above the band.
+GND keep the input stable above the band. The gain stage and L3 return to VTANK, fed from VDD
+through 330 ohm and bypassed by 2 pF, so supply ripple does not reach RFOUT through the follower.
+RFIN and VDD are protected for 2 kV human-body-model zaps by the kit's diodes and an RC-triggered
+supply clamp (the ESD cell ``esd``).
 
 Every figure on this sheet names the run that made it and says whether it comes from the extracted
 layout ("extracted": the drawn core after Magic's capacitance extraction, with the coil models
@@ -27,9 +30,10 @@ around it), the schematic or the behavioural model ("model"). The tables and plo
 Pins
 ----
 
-The IP (subcircuit ``lna`` in ``circuit/lna.spice``) is the drawn core ``lna_core`` with the three
-coils around it. The coils are lumped models (``circuit/coils.spice``), so the integrator draws
-them and joins them to the core's coil ports at the core's edge.
+The IP (subcircuit ``lna`` in ``circuit/lna.spice``) is the drawn core ``lna_core``, the drawn
+ESD cell ``esd`` on RFIN and VDD, and the three coils. The coils are lumped models
+(``circuit/coils.spice``), so the integrator draws them and joins them to the core's coil ports at
+the core's edge.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +50,7 @@ them and joins them to the core's coil ports at the core's edge.
        the model bench's transistor run, extracted).
    * - VDD
      - core and IP
-     - Supply, 1.35 to 1.65 V, return of the tank coil L3.
+     - Supply, 1.35 to 1.65 V. The ESD cell's clamp sits on it.
    * - GND
      - core and IP
      - Ground and substrate.
@@ -61,19 +65,26 @@ them and joins them to the core's coil ports at the core's edge.
      - The mirror's low-impedance base bias, to the other end of L2.
    * - C1
      - core
-     - Q1's collector and the tank, to L3 (whose other end is VDD).
+     - Q1's collector and the tank, to L3.
+   * - VTANK
+     - core
+     - The tank's filtered supply, 330 ohm from VDD with 2 pF to GND inside the core, to the other
+       end of L3. Nothing else may load it.
 
 The coils that the figures assume are L1 = 1.5 nH, L2 = 2.3 nH with k = 0.7 between them (the
-secondary inverted), and L3 = 2.0 nH, each with a Q of 10 at 7.875 GHz from a series resistor
-(7.42, 11.38 and 9.90 ohm). The core's pins are labelled on TopMetal2 at its edge: RFIN, B1 and VB1
-on the west, GND, RANGE and C1 on the south, RFOUT on the east and VDD on the north.
+secondary inverted), and L3 = 2.0 nH, each with a Q of 10 at 7.875 GHz and a DC resistance of
+1.0, 1.5 and 1.3 ohm. The DC resistance matters in a zap: L1 carries most of a negative zap into
+RFIN, and its 1 ohm sets how far RFIN falls below GND. The core's pins are labelled on TopMetal2 at
+its edge: RFIN, B1 and VB1 on the west, GND, RANGE and C1 on the south, RFOUT and VTANK on the east
+and VDD on the north. The ESD cell (166 x 144 um, ``layout/esd.py``) joins the core's RFIN and VDD.
 
 .. image:: lna_core_layout.png
 
-The core measures 360 x 446 um (``make gds``). The gain stage with Q1's eight units and the
-mirror's four reference units in one common-centroid array sits at the lower left, the buffer to
-its right, the bias mirror above and the PTAT reference at the top. The supply bypass is the
-column on the right.
+The core measures 360 x 446 um (``make gds``). Each block is drawn by a file of its own in
+``layout/`` into a cell of its own. The gain stage with Q1's eight units and the mirror's four
+reference units in one common-centroid array sits at the lower left, the buffer to its right, the
+bias mirror above and the PTAT reference at the top. The tank supply's resistor and 2 pF sit in
+the column on the right, where the earlier 20 pF of bypass left room.
 
 Operating conditions
 --------------------
@@ -86,7 +97,18 @@ Operating conditions
    * - Supply
      - 1.35 to 1.65 V, fed through at most 1 nH and 0.2 ohm of lead (every RF bench has this lead)
    * - Bypass on the core
-     - 4 pF undamped and 20 pF behind 5 ohm, VDD to GND; nothing more is needed on the supply
+     - none on VDD beyond the blocks' own capacitance; VTANK has 2 pF. With the lead alone, VDD
+       rises about 11 dB above the source's ripple near 3.3 GHz (bench ripple), which RFOUT does not
+       show. Decoupling on the SoC's supply is the integrator's, and every capacitor added there is
+       recharged when the supply returns after an interruption.
+   * - Supply interruptions
+     - to 0 V or 0.9 V with edges of 10 ns or more and up to 1 us long: the supply current stays
+       at or under 4 mA and Q1 is back within 5 % 1 us after the return (rows
+       brownout_supply_current and brownout_recovery, eight interruptions a corner)
+   * - ESD
+     - 2 kV human-body model (100 pF, 1.5 kohm) of both signs into RFIN against GND and against
+       VDD and into VDD against GND, unpowered, held by the kit's device limits (rows esd_*).
+       RANGE and RFOUT stay on the die and have no protection.
    * - Temperature
      - -40 to 105 C
    * - RANGE
@@ -126,32 +148,35 @@ record in ``doc/crossings.md``, extracted). No row was missed there. The worst c
      - Worst value
      - Crossing
    * - High-range gain at 7.875 GHz
-     - 16.24 dB
+     - 15.59 dB
      - ss, 105 C, 1.35 V, wcs passives
    * - High-range gain, least in band
-     - 13.12 dB
+     - 12.63 dB
      - ss, 105 C, 1.35 V, wcs passives
    * - Gain step
-     - 9.40 to 10.44 dB
+     - 8.96 to 9.95 dB
      - ss, 105 C, 1.35 V, wcs / ff, -40 C, 1.65 V, bcs
    * - S11 in band, high range
-     - -12.65 dB
+     - -11.48 dB
      - ff, -40 C, 1.65 V, bcs passives
    * - NF at 7.875 GHz, high range
-     - 4.64 dB
+     - 4.87 dB
      - ss, 105 C, 1.35 V, wcs passives
    * - mu, 0.5 to 100 GHz
-     - 1.131
+     - 1.128
      - ss, 105 C, 1.35 V, wcs passives
    * - mu, 1 MHz to 0.5 GHz
-     - 1.102
+     - 1.103
      - ff, -40 C, 1.65 V, bcs passives
    * - Bias helper phase margin
-     - 82.2 deg
+     - 73.8 deg
      - ff, 105 C, 1.35 V, bcs passives
    * - Supply current after start-up
-     - 1.60 to 2.59 mA
+     - 1.61 to 2.63 mA
      - ss, -40 C, 1.35 V, bcs / ff, 105 C, 1.35 V, bcs
+
+The NF at the ss, 105 C, 1.35 V crossing keeps 0.13 dB to the specification's 5 dB; it was 4.64 dB
+before the tank supply went to 330 ohm and 2 pF (see the design notes).
 
 Stability
 ---------
@@ -208,6 +233,30 @@ run.
 
 .. image:: plots/startup.png
 
+Supply interruptions
+--------------------
+
+The brown-out bench interrupts the supply ahead of the lead eight ways at each corner: down to 0 V
+and to 0.9 V, with 10 ns and 100 ns edges, for 100 ns and 1 us, with RANGE falling and rising with
+the supply. The supply current peaks at 3.88 mA at worst (fast_hot, a return from 0.9 V in 10 ns),
+against 2.65 mA in steady operation there, and Q1's current is back within 1e-5 % 1 us after every
+return (rows brownout_supply_current and brownout_recovery, ``signoff run signoff/lna.toml``,
+extracted). The supply clamp's gate stays below 0.22 V through all of them, so the clamp does not
+fire on a returning supply. A supply that returns faster than 10 ns, or decoupling added on VDD,
+raises that peak by C dV/dt.
+
+ESD
+---
+
+RFIN and VDD take 2 kV human-body-model zaps (100 pF, 1.5 kohm) of both signs, RFIN against GND
+and against VDD and VDD against GND, with the IP unpowered. Every junction and gate stays within
+the kit's limits (rows esd_rfin_* and esd_vdd_*): the clamp holds VDD at 2.41 V at most, Q1's
+reverse VBE reaches 1.48 V against vbe_max of 1.6 V, and Q1 carries at most 11.8 mA (row
+esd_q1_current, at most 22 mA), because the tank supply's 330 ohm sits in its collector path. In
+the -2 kV zap into RFIN against VDD Q1's VCE reaches 2.6 V at a few milliamperes with its base
+held near GND. RANGE and RFOUT are not protected: they stay on the die, driven by the sensor's
+logic and driving the sampler.
+
 Views for system simulation
 ---------------------------
 
@@ -258,7 +307,7 @@ run it in a folder of its own with the model compiled next to it:
    .endc
    .end
 
-It prints ``vdb(rfout) = 1.857134e+01``, the model's 18.57 dB. The model bench reads 18.56 dB with
+It prints ``vdb(rfout) = 1.791224e+01``, the model's 17.91 dB. The model bench reads 17.90 dB with
 the kit's rppd and MIM as the sampler in place of the ideal ones here.
 
 The model holds, for each range, the transistors' input admittance at 7.875 GHz (a conductance
@@ -273,6 +322,6 @@ gain, noise figure, S11 and P1dB beside the transistors' (row p1db_fit holds the
 Open items
 ----------
 
-The stretch row rejection_5g8 (10 dB below the in-band gain at 5.8 GHz) is missed: see its figures
-in the table. It gates nothing. The list of open items at any time is ``signoff/pending``, which
+The stretch row rejection_5g8 (10 dB below the in-band gain at 5.8 GHz) is missed at slow_cold and
+fast_hot: see its figures in the table. It gates nothing. The list of open items at any time is ``signoff/pending``, which
 CI prints.

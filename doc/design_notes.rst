@@ -357,7 +357,9 @@ collector path, and with it Q1's VCE stays at 1.63 V and its dissipation at 0.18
 every RFIN and VDD row holds at 2 kV at every corner (``signoff run signoff/lna.toml``, extracted
 core). Q1's VCE in that zap is still above the card's vce_max of 1.6 V, which the bench prints and
 no row judges; Q1's base is driven, not open, during it. The rows of the VDD zaps are run with the
-RFIN zaps at 300 V, so that a stopped RFIN run cannot void them.
+RFIN zaps at 300 V, so that a stopped RFIN run cannot void them. (That run is gone: each run of the
+ESD bench now holds one pin pair, and with 330 ohm in the tank feed the -2 kV zap into RFIN against
+VDD no longer stops, see below.)
 
 The first planted fault swapped the trigger's rppd and MIM in the schematic only. Once the cell was
 simulated from its drawn layout's own netlist, signoff refused the patched copy because its
@@ -402,3 +404,98 @@ change cut the recovery from a 50 ns, 0 dBm burst from about 150 ns to 10 to 26 
 1 dB; ``benches/recovery_long.sp`` in ``signoff/datasheet/lna_datasheet.toml``, before the ESD
 merge). The planted fault helper_load_halved (the load back at 22 kohm) is caught by
 brownout_supply_current.
+
+Q1 carried the negative zap into RFIN
+-------------------------------------
+
+In the -2 kV zap into RFIN against VDD the clamp holds VDD 2.2 to 2.4 V above GND, and L1's 1 ohm
+(which takes about 1.1 A of the 1.2 A) holds RFIN about 1.1 V below it. Q1's base sits on VB1 near
+GND, so Q1 is forward biased by about 1.2 V, and with 15 ohm in its collector path it conducted
+0.09 to 0.12 A, 11 to 15 mA a unit, at a VCE of 1.6 to 2.0 V (design review K2). The kit's typical
+card puts npn13G2's peak fT at 2.8 mA a unit and half of it near 8.3 mA, so the model no longer
+described the device there. Neither a lower clamp voltage nor a larger diode helps, because the
+emitter is pulled down by L1 and not by the diode. The tank supply resistor is the one element in
+series with Q1's collector and outside the RF path, so it went from 15 to 330 ohm (rppd 2 x 2.2 um).
+On the schematic the current through L3 then peaks at 13 to 15 mA in the first nanosecond, while
+the tank's own capacitors discharge, and settles near 5 mA; the -2 kV zap into RFIN against GND fell
+from 16 to 20 mA to 8 to 9 mA. Q1's 0.17 to 0.33 mA drop 55 to 110 mV across the resistor, which
+leaves Q1 a VCB of about 0.4 V at slow_cold.
+
+On the extracted core at tt L3's current peaks at 11.8 mA in the -2 kV zap into RFIN against VDD and
+at 7.5 mA against GND, and Q1 dissipates at most 8.5 mW (``signoff sim signoff/lna.toml esd
+--corner tt --samples 0``). Q1's VCE in the zap against VDD now reaches 2.6 V, since the resistor
+no longer drops most of the supply, while the current is a few milliamperes and the base is held
+near GND. The project row esd_q1_current holds L3's peak current in every zap at 22 mA, Q1's peak-fT current
+for eight units. A row on Q1's VCE would not do: the +2 kV zap into VDD puts about 2.3 V on Q1's VCE
+with almost no current, and that case is the vce_max statement's (Q1's base is held at low
+impedance by the helper and the sinks while the clamp holds VDD).
+
+Supply interruptions and the helper's load
+------------------------------------------
+
+The brown-out row held one dip, to 0.9 V with 100 ns edges. Faster and deeper interruptions surged
+the supply (design review K3): on a 10 ns return from 0.9 V the helper's 11 kohm load left
+helper_drain where it was while VDD rose, XMP's VSG grew by up to 0.75 V, VB1 rose and Q1 reached
+5 mA and the supply 38 mA at fast_hot; after an interruption to 0 V the supply peaked at 17 to
+22 mA (schematic, eight cases a corner). These were tried on the schematic at fast_hot, with the
+0.9 V, 10 ns case as the measure:
+
+* 10 pF from VDD to helper_drain: 17 mA, and the loop's margin fell to 37 to 43 degrees.
+* A diode-connected PMOS equal to XMP as the load, Miller compensation kept: 7.9 mA, 95 degrees.
+  The helper stage's gain is now about one, so the 4 pF across it only slows helper_drain.
+* The same with the 4 pF and its resistor returned to GND: 5.3 mA and 74 to 80 degrees. 8 pF
+  without the resistor gave 61 degrees, but Q1 overshot to 0.9 mA on restarting from 0 V.
+* XMP and XMPD at 120 um, or 1 um long, 0.5 to 4 pF from VDD to the PTAT mirror's gate, or 8 pF on
+  VB1: within 0.1 mA of the line above.
+
+What remained was charge. The 20 pF behind 5 ohm on VTANK recharged through the new 330 ohm for
+tens of nanoseconds after the return, and removing it brought the case to 3.90 mA. The last 0.1 to
+0.3 mA is the PTAT reference's own overshoot (XP3's current rises from 163 to 218 uA for about
+40 ns, and the helper follows it faithfully) and the capacitance left on VDD and VTANK. With the tank
+return at 2 pF instead of 4 pF the extracted core reads 3.88 mA in that case at fast_hot (``signoff
+sim signoff/lna.toml brownout --corner fast_hot --at depth=0.9 --at edge=1e-8 --at length=1e-6``),
+3 % inside the row, and Q1 is back within 1e-5 % 1 us after every return. The clamp's gate stays
+below 0.22 V in every case, so the RC trigger does not fire on a return from 0 V after 1 us. The
+planted fault helper_compensation_on_drain puts the compensation resistor back on helper_drain
+(9.6 mA on the schematic with 67 degrees of margin, so the loop row alone would not see it).
+
+The trade: the helper loop's DC gain fell from 66 to 73 dB to 51 to 55 dB, which moves VB1 by well
+under a millivolt, and its phase margin is 74 to 79 degrees on the extracted core. A 3 uA step into
+IREF settles on VB1 and on Q1's current without overshoot at every corner (schematic), which agrees
+with that margin rather than with the 40 to 47 degrees of a hand estimate in the fresh review (M1).
+The 2 pF return cost 0.36 dB of gain at tt and 0.78 dB at fast_hot and centred the step (9.7 to
+10.3 dB). The tank supply's change cost noise figure: 4.13 dB at fast_hot against 3.94 dB before,
+and 4.87 dB at the ss, 105 C, 1.35 V crossing against 4.64 dB, of which 0.06 dB is the 2 pF against
+4 pF (``signoff sim signoff/lna.toml noise --corner slow_cold --at temp=105 --samples 0``,
+extracted). That crossing keeps 0.13 dB to the specification's 5 dB. With the bypass behind 330 ohm, VDD's only capacitance is its own (the clamp's drains and
+the blocks on it), and VDD now rises 11 dB above the ripple source near 3.3 GHz (it was 1 dB near
+1 GHz). RFOUT stays 0.4 to 0.6 dB below the ripple from 10 MHz to 2 GHz (row supply_ripple), the
+stability rows hold with the lead in place, and a damping network on VDD was not added, because any
+capacitance there adds C dV/dt to the supply peak that the brown-out row holds. The RANGE edges now
+settle more slowly: RFOUT is within 2 mV 10.2 to 15.6 ns after RANGE falls (6.6 ns before, against
+20 ns) and 4.0 ns after it rises (0.16 ns before), from ``signoff run signoff/lna.toml``; the
+cause of the slower fall was not analysed further.
+
+The run time of the large bench
+-------------------------------
+
+The large bench, one 285 ns transient at a 2 ps step, took 14.6 minutes at tt, 15 at slow_cold and
+24.5 at fast_hot on the extracted core, close to signoff's limit of 30 minutes for one run once the
+configurations share the cores (design review K4). The number of time points and Newton iterations
+was the same at every corner. The difference was the Sparse solver's pivot order, which ngspice
+fixes at the first factorization: at fast_hot it left 10,712 fill-ins against 1,027 at slow_cold,
+and factoring took 598 s against 104 s. Timed on a 10 ns window of the low-range tone at fast_hot,
+the ESD cell's eight wiring capacitors were what moved the order (51.6 s, against 36.0 s with the
+cell's schematic and 32.9 s without the cell), while the tank filter and the coils' skin sections
+cost nothing measurable. KLU (``.option klu``) gives the same time points and figures to the last
+printed digit on that window, with 2,607 fill-ins, so both decks that came out of the large bench
+use it. The noise decks keep the default solver, which .noise needs.
+
+The bench is split: range_edges (the RANGE edges, 80 ns, every corner) runs in 143 to 220 s, and
+tones runs at fast_hot only, where its rows are. As one 225 ns run with both tones it took 541 s
+alone and 900 s in the full sign-off run, so it became two 120 ns runs, one a range, each with the
+tone starting at 20 ns from the operating point of its range (VB1's shift is now taken against that
+range's own idle value). A 3 or 4 ps maximum step would have halved the run but moved the VB1 shift
+by 2.5 or 5 %, so the 2 ps step stays. The ESD bench runs one pin pair a run, both signs, in 110 to
+138 s. Figures before and after the first split agreed (settling, VB1 shift and Q1's current to the
+printed digit, the ESD rows within 0.04 mV, on the circuit before this change).

@@ -507,3 +507,106 @@ return from a 0.9 V dip (5 to 9 uA, gate under 8 mV), leaks 63 nA at 1.65 V and 
 a zap for the whole run; a -2 kV zap into VDD stops at -0.81 V on the substrate diodes; the
 diodes cost about 0.01 dB of NF; headroom at 1.35 V and -40 C is unchanged. Not checked by it:
 mu to 100 GHz with the change, latch-up and substrate injection, CDM and tester parasitics.
+
+Review of the protected pins
+----------------------------
+
+After the ESD cell, the tank supply filter and the robustness rows landed, the circuit was read as
+netlists and run on a clean clone, and a fresh reviewer read the specification and the plan. The
+findings that concern the single-ended LNA are below; those that concern the pseudo-differential
+version belong to its own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The committed views lagged the circuit: 14 of the 18 parameters of the tt model card
+       differed from a fresh fit by more than 1 % (rout 27.1 against 36.1 ohm), and the datasheet
+       had no ESD row, ESD level or VTANK pin.
+     - wrong view
+     - Every view regenerated on the final circuit (cards, README table, datasheet, crossings,
+       sweeps, Touchstone files). ``make views`` compares the committed cards (each parameter within
+       1 %) and the README's table (at its printed digits) with the sign-off run's own.
+     - ``make views``, run by ``make test`` after the sign-off runs; its known-answer tests in
+       ``tests/test_views.py``.
+   * - K2
+     - A -2 kV zap into RFIN against VDD turned Q1 on with its collector on the clamped supply: 0.09
+       to 0.12 A (11 to 15 mA a unit) at 1.6 to 2.0 V, beyond the current where the model holds.
+     - risks damage
+     - The tank supply resistor from 15 to 330 ohm: L3's current peaks at 12 mA in that zap at tt
+       (extracted), 8 mA against GND.
+     - Own row esd_q1_current (at most 22 mA, every pin pair and sign, every corner), with Q1's
+       VCE, dissipation and the model's temperature rise printed.
+   * - K3
+     - The brown-out row held one dip. A 10 ns return from 0.9 V surged the supply to 38 mA and Q1
+       to 5 mA at fast_hot; a return from 0 V reached 17 to 22 mA.
+     - degrades
+     - The helper's resistor load replaced by a diode-connected PMOS that XMP mirrors, its
+       compensation returned to GND, the 20 pF on VTANK removed and the tank return at 2 pF: 3.88 mA
+       worst (fast_hot, 0.9 V, 10 ns edges).
+     - Own rows brownout_supply_current and brownout_recovery over eight interruptions a corner
+       (0 and 0.9 V, 10 and 100 ns edges, 100 ns and 1 us); fault helper_compensation_on_drain.
+   * - K4
+     - CI took 2701 s on a clean clone; the large bench took 17 to 26 minutes a corner, near
+       signoff's 30 minutes for one run, and the ESD bench ran twice a corner.
+     - blocks CI
+     - The cause was the Sparse solver's pivot order at fast_hot; the decks use KLU. The large bench
+       is split into range_edges (every corner) and tones (fast_hot), and the ESD bench runs one pin
+       pair a run. The tones run still takes 9 to 12 minutes.
+     - ``.ci/run``'s printed time; the run times in the design notes.
+   * - L5
+     - ``layout/lna_core.py`` drew every block in 1,300 lines, so a second core could not place the
+       same blocks; four fault patches edited that file.
+     - blocks reuse
+     - One file a block, each drawing into a cell of its own, and an assembly that places and
+       wires them. The split left the flattened GDS unchanged (XOR clean) and every patch was
+       rebased; the patched GDS of each equals the one before the split.
+     - signoff's faults in ``signoff/lna.toml`` and ``signoff/lna_core.toml``; DRC and LVS.
+
+Review of the change for the helper load and the tank supply
+------------------------------------------------------------
+
+The fix of K2 and K3 (diode-loaded helper, compensation to GND, tank supply at 330 ohm without the
+20 pF, the new rows) was reviewed before it landed by a fresh reviewer who read only the
+specification and the changed plan, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - By hand the changed helper loop crosses near 200 to 260 MHz with 40 to 47 degrees, not at
+       60 to 89 MHz with 75 to 81 degrees as the plan stated, because the 1.6 kohm zero sits below
+       the crossing.
+     - wrong figure
+     - None needed: a 3 uA step into IREF settles on VB1 and on Q1's current without overshoot at
+       all three corners (schematic), which a 45 degree loop would not do, and Tian's injection
+       breaks only XMP's gate, so XMPD's own diode loop is not opened. The extracted core reads 74
+       to 79 degrees at the corners and crossings.
+     - Row bias_loop; the crossings record.
+   * - M2
+     - After 1 us at 0 V the clamp's trigger node keeps only about half of VDD, so a 10 ns return
+       could fire the 4000 um clamp and draw hundreds of mA.
+     - misses a row
+     - None needed: the clamp's gate stays below 0.22 V in every interruption of the family at
+       every corner (extracted, printed by the brown-out bench), so the trigger inverter still
+       reads the lagging node as high. Its trip point itself was not measured.
+     - Rows brownout_supply_current and brownout_recovery; the brown-out bench's
+       clamp_gate_peak_v.
+
+Checked and found sound in that review: headroom at slow_cold (VTANK about 1.26 V, Q1's VCB about
+0.4 V), the resistor's 320 ohm, the 330 ohm's noise, the 4 GHz supply peak's path to RFOUT (about
+-24 dB), every zap pair and sign by hand, and the XMPD and XMP pair's mismatch, which the loop
+absorbs. Not checked by it: pulse heating of the 330 ohm rppd in a zap, VDD's overshoot before the
+clamp turns on, and RANGE and RFOUT in zaps.

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from lna_core import LAYERS, Canvas, mos, picture, um
+from draw import LAYERS, Canvas, mos, picture, um
 
 # device sizes, as in circuit/esd.spice
 CLAMP = {"w": "500u", "l": "0.45u", "ng": "50"}      # XMC1 to XMC8

@@ -39,10 +39,23 @@ def read_text(path):
         raise CardError(f"{path}: cannot read: {err}") from None
 
 
+def card_lines(text):
+    """Lines of a deck other than comments, with '+' lines joined to the one above."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def parse_card(text, path):
-    """The parameters of the one .model line, as {name: text}, in order."""
-    lines = [line for line in text.splitlines()
-             if line.strip() and not line.startswith("*")]
+    """The parameters of the one .model line, as {name: text}, in order.
+    Takes the bench's one-line card and the committed one with '+' lines."""
+    lines = card_lines(text)
     if len(lines) != 1:
         raise CardError(f"{path}: {len(lines)} card lines, not one")
     words = lines[0].split()
@@ -93,8 +106,9 @@ def card_text(corner, parameters, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def write_card(corner, run_dir, out_file):
-    """Check the model bench's run folder and write its card to out_file."""
+def run_card(corner, run_dir):
+    """The card that the model bench fitted in run_dir, with the run's
+    supply and temperature, once the folder is checked."""
     run_dir = Path(run_dir)
 
     # a schematic run has the same card file, so its netlist is checked
@@ -104,7 +118,12 @@ def write_card(corner, run_dir, out_file):
 
     vdd, temp = conditions(run_dir, corner)
     card = run_dir / CARD_FILE
-    parameters = parse_card(read_text(card), card)
+    return parse_card(read_text(card), card), vdd, temp
+
+
+def write_card(corner, run_dir, out_file):
+    """Check the model bench's run folder and write its card to out_file."""
+    parameters, vdd, temp = run_card(corner, run_dir)
     text = card_text(corner, parameters, vdd, temp)
     Path(out_file).write_text(text)
     return text

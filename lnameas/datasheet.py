@@ -21,7 +21,7 @@ from .raw import RawFileError, read_raw, read_vectors
 CONFIG = "signoff/datasheet/lna_datasheet.toml"
 LIMITS = ("signoff/lna.limits.toml", "signoff/lna.toml")
 CORNERS = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("ac", "noise", "sp", "tran", "startup", "kick", "loop", "large",
+BENCHES = ("ac", "noise", "sp", "tran", "startup", "kick", "loop", "range_edges", "tones", "esd",
            "ref", "model", "ripple", "recovery", "brownout", "noise_parts")
 MISMATCH_BENCHES = ("ac", "sp")
 NOMINAL = Path("build/datasheet/nominal")

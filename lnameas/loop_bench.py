@@ -19,7 +19,8 @@ PROBE_NET = "loop_x"
 
 # Where the helper PMOS's gate is broken: in the schematic it is XMP inside
 # bias_mirror; in the extracted core, a flat lna_core, it is every finger of
-# sg13_hv_pmos whose gate is the mirror's helper_drain net.
+# sg13_hv_pmos whose gate is the mirror's helper_drain net and whose drain
+# and source are not. The diode load XMPD shares that gate and stays whole.
 SCHEMATIC = ("bias_mirror", "helper_drain", "xlna.xcore.xmir")
 EXTRACTED = ("lna_core", "xmir_helper_drain", "xlna.xcore")
 HELPER_DEVICE = "xmp"
@@ -76,7 +77,8 @@ class LoopBenchError(Exception):
 def _is_helper(words, extracted, gate_net):
     if extracted:
         return (len(words) >= 6 and words[5].lower() == HELPER_MODEL
-                and words[2].lower() == gate_net)
+                and words[2].lower() == gate_net
+                and gate_net not in (words[1].lower(), words[3].lower()))
     return words[0].lower() == HELPER_DEVICE
 
 

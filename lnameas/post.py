@@ -73,20 +73,24 @@ LOOP_FREQ = "frequency"
 LOOP_V = "v(vx)"            # v(x) at the probe
 LOOP_I = "i(ix)"            # i(vprobe)
 
-# large: one run at fast_hot, RANGE edges from a charged shunt node, then a
-# -25 dBm tone in the high range and a -15 dBm tone in the low range.
-LARGE_FILE = "large.raw"
-LARGE_TIME = "time"
-LARGE_OUT = "v(rfout)"
-LARGE_VB1 = "v(xlna.vb1)"
-LARGE_IC = STARTUP_IC
-LARGE_Q1 = ("v(xlna.c1)", "v(xlna.b1)", "v(rfin)")   # Q1 collector, base, emitter
-LARGE_EDGES = (("settle_fall_ns", 2e-9, (35e-9, 40e-9)),
-               ("settle_rise_ns", 40e-9, (75e-9, 80e-9)))
-LARGE_SETTLE_V = 2e-3         # V, band around the settled RFOUT
-LARGE_WINDOWS = (("idle", (70e-9, 80e-9)),
-                 ("hi", (150e-9, 180e-9)),
-                 ("lo", (255e-9, 285e-9)))
+# range_edges: RANGE falls from a charged shunt node, then rises again.
+EDGES_FILE = "range_edges.raw"
+EDGES_TIME = "time"
+EDGES_OUT = "v(rfout)"
+EDGES = (("settle_fall_ns", 2e-9, (35e-9, 40e-9)),
+         ("settle_rise_ns", 40e-9, (75e-9, 80e-9)))
+EDGES_SETTLE_V = 2e-3         # V, band around the settled RFOUT
+
+# tones: high range idle, a -25 dBm tone in the high range, then RANGE low
+# and a -15 dBm tone; the shifts are taken against the idle window.
+TONES_FILE = "tones.raw"
+TONES_TIME = "time"
+TONES_RANGE = "v(range_tag)"   # 1 in the high range, 0 in the low
+TONES_VB1 = "v(xlna.vb1)"
+TONES_IC = STARTUP_IC
+TONES_Q1 = ("v(xlna.c1)", "v(xlna.b1)", "v(rfin)")   # Q1 collector, base, emitter
+TONES_IDLE = (10e-9, 20e-9)    # s, before the tone
+TONES_LOADED = (90e-9, 120e-9)  # s, 70 to 100 ns into the tone
 
 
 class PostError(Exception):
@@ -188,32 +192,40 @@ def bench_startup():
             ("ic_pp_ua", ic_pp * 1e6)]
 
 
-def bench_large():
-    t, out, vb1, ic, collector, base, emitter = load(
-        LARGE_FILE, LARGE_TIME, LARGE_OUT, LARGE_VB1, LARGE_IC, *LARGE_Q1)
+def bench_range_edges():
+    t, out = load(EDGES_FILE, EDGES_TIME, EDGES_OUT)
     figures = []
-    for name, t_edge, (t_start, t_stop) in LARGE_EDGES:
+    for name, t_edge, (t_start, t_stop) in EDGES:
         final = rf.mean(t, out, t_start, t_stop)
         after = (t > t_edge) & (t < t_stop)
-        outside = np.nonzero(np.abs(out[after] - final) > LARGE_SETTLE_V)[0]
+        outside = np.nonzero(np.abs(out[after] - final) > EDGES_SETTLE_V)[0]
         last = t[after][outside[-1]] if outside.size else t_edge
         if last >= t_start:
             raise PostError(f"{name}: RFOUT has not settled by {t_start} s")
         figures.append((name, (last - t_edge) * 1e9))
-    idle = None
-    for name, (t_start, t_stop) in LARGE_WINDOWS:
-        figures.append((f"ic_{name}_ua",
+    return figures
+
+
+def bench_tones():
+    t, tag, vb1, ic, collector, base, emitter = load(
+        TONES_FILE, TONES_TIME, TONES_RANGE, TONES_VB1, TONES_IC, *TONES_Q1)
+    levels = set(np.round(tag, 6))
+    if levels not in ({0.0}, {1.0}):
+        raise PostError(f"tones: the range tag reads {sorted(levels)}, not 0 or 1 throughout")
+    name = "hi" if levels == {1.0} else "lo"
+    figures = []
+    means = {}
+    for window, (t_start, t_stop) in (("idle", TONES_IDLE), (name, TONES_LOADED)):
+        figures.append((f"ic_{window}_ua",
                         STARTUP_IC_SIGN * rf.mean(t, ic, t_start, t_stop) * 1e6))
-        vb1_mean = rf.mean(t, vb1, t_start, t_stop) * 1e3
-        figures.append((f"vb1_{name}_mv", vb1_mean))
-        if idle is None:
-            idle = vb1_mean
-        else:
-            figures.append((f"vb1_shift_{name}_mv", vb1_mean - idle))
-            figures.append((f"vce_peak_{name}_v",
-                            rf.peak(t, collector - emitter, t_start, t_stop)))
-            figures.append((f"vcb_peak_{name}_v",
-                            rf.peak(t, collector - base, t_start, t_stop)))
+        means[window] = rf.mean(t, vb1, t_start, t_stop) * 1e3
+        figures.append((f"vb1_{window}_mv", means[window]))
+    t_start, t_stop = TONES_LOADED
+    figures += [
+        (f"vb1_shift_{name}_mv", means[name] - means["idle"]),
+        (f"vce_peak_{name}_v", rf.peak(t, collector - emitter, t_start, t_stop)),
+        (f"vcb_peak_{name}_v", rf.peak(t, collector - base, t_start, t_stop)),
+    ]
     return figures
 
 
@@ -247,7 +259,8 @@ BENCHES = {
     "tran": bench_tran,
     "startup": bench_startup,
     "loop": bench_loop,
-    "large": bench_large,
+    "range_edges": bench_range_edges,
+    "tones": bench_tones,
     "kick": bench_kick,
 }
 

@@ -34,14 +34,17 @@ RECOVERY_STEP_PERIODS = 8     # periods of each window in the long run's scan
 RECOVERY_GAIN_DB = 1.0        # dB, band of a recovered gain
 RECOVERY_CURRENT = 0.05       # share, band of a recovered mean current
 
-# brownout: the supply and RANGE dip together, the lead behind the source.
+# brownout: the supply and RANGE are interrupted together, the lead behind
+# the source. The interruption is found on the source's own waveform.
 BROWNOUT_FILE = "brownout.raw"
 BROWNOUT_TIME = "time"
 BROWNOUT_IDD = "i(vdd)"
 BROWNOUT_IC = post.STARTUP_IC
-BROWNOUT_DIP = (1.0e-6, 2.2e-6)        # s, first edge starts, last edge ends
-BROWNOUT_BEFORE = (0.5e-6, 1.0e-6)     # s
-BROWNOUT_AFTER = (1.0e-6, 1.1e-6)      # s from the dip's end
+BROWNOUT_SOURCE = "v(lead)"
+BROWNOUT_CLAMP_GATE = "v(xlna.xesd.trig)"   # the supply clamp's gate
+BROWNOUT_BEFORE = 0.5e-6     # s of steady supply read before the interruption
+BROWNOUT_AFTER = (1.0e-6, 1.1e-6)      # s from the return
+BROWNOUT_FLAT = 1e-3         # V, the source counts as steady within this
 
 
 def tone_dft(t, v, f0, t_start, periods):
@@ -156,21 +159,41 @@ def bench_recovery_long():
     ]
 
 
+def interruption(t, source):
+    """Start and end of the supply's one interruption: the first point that
+    leaves the final supply level and the last point off it."""
+    level = source[-1]
+    off = np.nonzero(np.abs(source - level) > BROWNOUT_FLAT)[0]
+    if off.size == 0:
+        raise PostError("brownout: the supply is never interrupted")
+    if off[0] == 0:
+        raise PostError("brownout: the supply is off its final level from the start")
+    return t[off[0] - 1], t[off[-1] + 1]
+
+
 def bench_brownout():
-    t, idd, ic = post.load(BROWNOUT_FILE, BROWNOUT_TIME, BROWNOUT_IDD, BROWNOUT_IC)
-    dip_start, dip_end = BROWNOUT_DIP
-    ic_before = rf.mean(t, ic, *BROWNOUT_BEFORE)
+    t, idd, ic, source, clamp_gate = post.load(BROWNOUT_FILE, BROWNOUT_TIME, BROWNOUT_IDD,
+                                               BROWNOUT_IC, BROWNOUT_SOURCE,
+                                               BROWNOUT_CLAMP_GATE)
+    dip_start, dip_end = interruption(t, source)
+    before = (dip_start - BROWNOUT_BEFORE, dip_start)
+    if before[0] < t[0]:
+        raise PostError("brownout: the interruption starts too soon to read Q1 before it")
+    ic_before = rf.mean(t, ic, *before)
     ic_after = rf.mean(t, ic, dip_end + BROWNOUT_AFTER[0], dip_end + BROWNOUT_AFTER[1])
     if ic_before == 0:
-        raise PostError("brownout: Q1 carries no current before the dip")
+        raise PostError("brownout: Q1 carries no current before the interruption")
     sign = post.STARTUP_IC_SIGN
     return [
-        ("idd_before_ma", -rf.mean(t, idd, *BROWNOUT_BEFORE) * 1e3),
+        ("depth_v", float(np.min(source))),
+        ("interrupted_ns", (dip_end - dip_start) * 1e9),
+        ("idd_before_ma", -rf.mean(t, idd, *before) * 1e3),
         ("idd_peak_ma", rf.peak(t, -idd, dip_start, t[-1]) * 1e3),
         ("ic_before_ua", sign * ic_before * 1e6),
         ("ic_peak_ua", sign * rf.peak(t, sign * ic, dip_start, t[-1]) * 1e6),
         ("ic_after_ua", sign * ic_after * 1e6),
         ("ic_change_pct", 100.0 * (ic_after / ic_before - 1.0)),
+        ("clamp_gate_peak_v", rf.peak(t, clamp_gate, dip_start, t[-1])),
     ]
 
 

@@ -129,6 +129,17 @@ def test_garbled_card_fails(tmp_path, card, message):
         cards.write_card("tt", folder, tmp_path / "lna_tt.spice")
 
 
+def test_written_card_reads_back():
+    parameters = cards.parse_card(model_bench.model_card(KNOWN), "bench")
+    text = cards.card_text("tt", parameters, 1.5, 27)
+    assert cards.parse_card(text, "committed") == parameters
+
+    with pytest.raises(CardError, match="2 card lines"):
+        cards.parse_card("+ rout=27.25\n" + text, "committed")
+    with pytest.raises(CardError, match="'rout' is not one name=value"):
+        cards.parse_card(text.replace("+ rout=", "+ rout "), "committed")
+
+
 def test_command_line(tmp_path):
     folder = run_folder(tmp_path / "tt")
     out = tmp_path / "lna_tt.spice"

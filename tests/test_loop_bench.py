@@ -8,7 +8,8 @@ SCHEMATIC = """* cells
 .subckt bias_mirror VDD GND IREF VB1 VBT
 XMN helper_drain IREF GND GND sg13_hv_nmos w=32u l=1u ng=8
 XMP VB1 helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6
-XRZ comp_mid helper_drain GND rppd w=0.5u l=8u
+XMPD helper_drain helper_drain VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6
+XRZ comp_mid GND GND rppd w=0.5u l=3u
 .ends bias_mirror
 """
 
@@ -16,7 +17,8 @@ EXTRACTED = """* lna_core, extracted by Magic
 .subckt lna_core RFIN RFOUT RANGE VDD GND B1 VB1 C1
 X4 GND iref xmir_helper_drain GND sg13_hv_nmos w=4u l=1u
 X16 VDD xmir_helper_drain VB1 VDD sg13_hv_pmos w=10u l=0.45u
-X17 xmir_helper_drain VDD GND rppd l=43u w=0.5u b=0
+X17 xmir_helper_drain xmir_helper_drain VDD VDD sg13_hv_pmos w=10u l=0.45u
+X18 VDD xmir_helper_drain xmir_helper_drain VDD sg13_hv_pmos w=10u l=0.45u
 X84 VB1 xmir_helper_drain VDD VDD sg13_hv_pmos w=10u l=0.45u
 X90 xmir_helper_drain xref_gate VDD VDD sg13_hv_pmos w=10u l=2u
 Cw1 xmir_helper_drain GND 1e-15
@@ -31,9 +33,9 @@ def test_schematic_probe():
     assert "XMP VB1 loop_x VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6" in lines
     assert "Vprobe loop_x helper_drain dc 0 ac 1" in lines
     assert lines.index("Iinj 0 loop_x dc 0 ac 0") < lines.index(".ends bias_mirror")
-    # the NMOS and the nulling resistor keep the gate net
+    # the NMOS and the diode load keep the gate net
     assert any(line.startswith("XMN helper_drain IREF") for line in lines)
-    assert any(line.startswith("XRZ comp_mid helper_drain") for line in lines)
+    assert any(line.startswith("XMPD helper_drain helper_drain VDD") for line in lines)
 
 
 def test_extracted_probe_breaks_every_finger():
@@ -42,8 +44,11 @@ def test_extracted_probe_breaks_every_finger():
     lines = text.splitlines()
     fingers = [line for line in lines if " loop_x " in f" {line} " and "pmos" in line]
     assert [line.split()[0] for line in fingers] == ["X16", "X84"]
-    # a PMOS whose drain, not gate, is the net stays as it is
+    # a PMOS whose drain, not gate, is the net stays as it is, and so do
+    # the diode load's fingers, drain and source either way round
     assert any(line.startswith("X90 xmir_helper_drain xref_gate") for line in lines)
+    assert "X17 xmir_helper_drain xmir_helper_drain VDD VDD sg13_hv_pmos w=10u l=0.45u" in lines
+    assert "X18 VDD xmir_helper_drain xmir_helper_drain VDD sg13_hv_pmos w=10u l=0.45u" in lines
     assert "Vprobe loop_x xmir_helper_drain dc 0 ac 1" in lines
     assert any(line.startswith("Cw1 xmir_helper_drain GND") for line in lines)
 

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import assert_module_fails, module_figures, run_module
+from conftest import ROOT, assert_module_fails, module_figures, run_module
 from lnameas import post, sparams
-from lnameas.raw import write_raw
+from lnameas.raw import read_raw, write_raw
 
 
 
@@ -331,42 +331,153 @@ def test_kick_missing_file_fails(tmp_path):
     assert_fails("kick", tmp_path, "kick_2.raw: no such raw file")
 
 
-# large: Q1's terminal voltages under the tones
+# range_edges: RFOUT settles exponentially after each edge
 
-def large_file(folder, vce_hi, vce_lo):
-    t = np.arange(0, 285e-9, 10e-12)
-    out = np.full(t.size, 1.0)
-    vb1 = np.full(t.size, 0.7)
-    ic = np.full(t.size, 300e-6)
-    emitter = np.zeros(t.size)
-    base = np.full(t.size, 0.7)
+EDGE_FALL, EDGE_RISE = 2e-9, 40e-9              # s, the deck's RANGE edges
+
+
+def edges_file(folder, fall_tau, rise_tau, t_stop=80e-9, ring_v=0.0):
+    """RFOUT leaves 1.00 V by +50 mV at the fall and 1.10 V by -40 mV at the
+    rise; it is back within 2 mV after tau ln 25 and tau ln 20. A ring of
+    ring_v at 1 GHz lasts from the fall to the rise."""
+    t = np.arange(0, t_stop + 0.5e-12, 1e-12)
+    out = np.full(t.size, 1.1)
+    fall = (t > EDGE_FALL) & (t <= EDGE_RISE)
+    out[fall] = (1.0 + 0.05 * np.exp(-(t[fall] - EDGE_FALL) / fall_tau)
+                 + ring_v * np.sin(2 * np.pi * 1e9 * t[fall]))
+    rise = t > EDGE_RISE
+    out[rise] = 1.1 - 0.04 * np.exp(-(t[rise] - EDGE_RISE) / rise_tau)
+    write_raw(Path(folder) / post.EDGES_FILE, {"time": t, post.EDGES_OUT: out})
+
+
+@pytest.mark.parametrize("fall_tau, rise_tau", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_range_edges_figures(tmp_path, fall_tau, rise_tau):
+    edges_file(tmp_path, fall_tau, rise_tau)
+    got = figures("range_edges", tmp_path)
+    assert list(got) == ["settle_fall_ns", "settle_rise_ns"]
+    assert got["settle_fall_ns"] == pytest.approx(fall_tau * np.log(25) * 1e9,
+                                                  abs=2e-3)
+    assert got["settle_rise_ns"] == pytest.approx(rise_tau * np.log(20) * 1e9,
+                                                  abs=2e-3)
+
+
+def test_range_edges_unsettled_fails(tmp_path):
+    # a 5 mV ring still runs in the final window
+    edges_file(tmp_path, 1e-9, 1e-9, ring_v=5e-3)
+    assert_fails("range_edges", tmp_path, "settle_fall_ns: RFOUT has not settled")
+
+
+def test_range_edges_short_run_fails(tmp_path):
+    edges_file(tmp_path, 1e-9, 1e-9, t_stop=78e-9)
+    assert_fails("range_edges", tmp_path, "outside the data")
+
+
+def test_range_edges_missing_output_fails(tmp_path):
+    edges_file(tmp_path, 1e-9, 1e-9)
+    path = tmp_path / post.EDGES_FILE
+    path.write_text(path.read_text().replace("v(rfout)", "v(rfin)"))
+    assert_fails("range_edges", tmp_path, r"no vector 'v\(rfout\)'")
+
+
+# tones: VB1 and Q1's current step when the tone starts, settling within
+# 10 ns; Q1's collector swings under the tone
+
+TONE_ON = 20e-9                # s, the deck's tone
+
+
+def tones_file(folder, vb1_mv, ic_ua, high=1, vce=1.8, t_stop=120e-9):
+    """vb1_mv and ic_ua: (idle, under the tone)."""
+    t = np.arange(0, t_stop + 0.5e-12, 10e-12)
+    on = t > TONE_ON
+
+    def step(levels):
+        wave = np.full(t.size, float(levels[0]))
+        wave[on] = levels[1] + (levels[0] - levels[1]) * np.exp(-(t[on] - TONE_ON) / 2e-9)
+        return wave
+
     collector = np.full(t.size, 1.5)
-    hi = (t >= 150e-9) & (t <= 180e-9)
-    lo = (t >= 255e-9) & (t <= 285e-9)
-    # collector swings to the given VCE peak; base and emitter stay put
-    phase = np.sin(2 * np.pi * 1e9 * t)
-    collector[hi] += (vce_hi - 1.5) * phase[hi]
-    collector[lo] += (vce_lo - 1.5) * phase[lo]
-    write_raw(Path(folder) / post.LARGE_FILE,
-              {"time": t, post.LARGE_OUT: out, post.LARGE_VB1: vb1,
-               post.LARGE_IC: ic, post.LARGE_Q1[0]: collector,
-               post.LARGE_Q1[1]: base, post.LARGE_Q1[2]: emitter})
+    collector[on] += (vce - 1.5) * np.sin(2 * np.pi * 1e9 * t[on])
+    write_raw(Path(folder) / post.TONES_FILE,
+              {"time": t, post.TONES_RANGE: np.full(t.size, float(high)),
+               post.TONES_VB1: step([v * 1e-3 for v in vb1_mv]),
+               post.TONES_IC: step([i * 1e-6 for i in ic_ua]),
+               post.TONES_Q1[0]: collector, post.TONES_Q1[1]: np.full(t.size, 0.7),
+               post.TONES_Q1[2]: np.zeros(t.size)})
 
 
-@pytest.mark.parametrize("vce_hi, vce_lo", [(1.8, 1.7), (1.7, 1.8)])
-def test_large_q1_voltages(tmp_path, vce_hi, vce_lo):
-    large_file(tmp_path, vce_hi, vce_lo)
-    got = figures("large", tmp_path)
-    assert got["vce_peak_hi_v"] == pytest.approx(vce_hi, abs=1e-3)
-    assert got["vce_peak_lo_v"] == pytest.approx(vce_lo, abs=1e-3)
-    assert got["vcb_peak_hi_v"] == pytest.approx(vce_hi - 0.7, abs=1e-3)
-    assert got["vcb_peak_lo_v"] == pytest.approx(vce_lo - 0.7, abs=1e-3)
-    assert got["settle_fall_ns"] == 0 and got["settle_rise_ns"] == 0
-    assert got["ic_hi_ua"] == pytest.approx(300.0)
+@pytest.mark.parametrize("high, name", [(1, "hi"), (0, "lo")])
+@pytest.mark.parametrize("vb1_mv, ic_ua", [((750.0, 753.0), (300.0, 400.0)),
+                                           ((750.0, 744.0), (300.0, 1200.0))])
+def test_tones_figures(tmp_path, high, name, vb1_mv, ic_ua):
+    tones_file(tmp_path, vb1_mv, ic_ua, high)
+    got = figures("tones", tmp_path)
+    expected = {
+        "ic_idle_ua": ic_ua[0], "vb1_idle_mv": vb1_mv[0],
+        f"ic_{name}_ua": ic_ua[1], f"vb1_{name}_mv": vb1_mv[1],
+        f"vb1_shift_{name}_mv": vb1_mv[1] - vb1_mv[0],
+        f"vce_peak_{name}_v": 1.8, f"vcb_peak_{name}_v": 1.1,
+    }
+    assert list(got) == list(expected)
+    for key, value in expected.items():
+        assert got[key] == pytest.approx(value, abs=1e-3), key
 
 
-def test_large_missing_collector_fails(tmp_path):
-    large_file(tmp_path, 1.8, 1.7)
-    path = tmp_path / post.LARGE_FILE
+@pytest.mark.parametrize("vce", [1.7, 1.9])
+def test_tones_q1_voltages(tmp_path, vce):
+    tones_file(tmp_path, (750, 750), (300, 300), vce=vce)
+    got = figures("tones", tmp_path)
+    assert got["vce_peak_hi_v"] == pytest.approx(vce, abs=1e-3)
+    assert got["vcb_peak_hi_v"] == pytest.approx(vce - 0.7, abs=1e-3)
+
+
+def test_tones_mixed_range_tag_fails(tmp_path):
+    tones_file(tmp_path, (750, 753), (300, 400))
+    path = tmp_path / post.TONES_FILE
+    vectors = read_raw(path)
+    vectors[post.TONES_RANGE][: vectors["time"].size // 2] = 0.0
+    write_raw(path, vectors)
+    assert_fails("tones", tmp_path, "range tag")
+
+
+def test_tones_short_run_fails(tmp_path):
+    tones_file(tmp_path, (750, 753), (300, 400), t_stop=115e-9)
+    assert_fails("tones", tmp_path, "outside the data")
+
+
+def test_tones_missing_collector_fails(tmp_path):
+    tones_file(tmp_path, (750, 753), (300, 400))
+    path = tmp_path / post.TONES_FILE
     path.write_text(path.read_text().replace("v(xlna.c1)", "v(xlna.cx)"))
-    assert_fails("large", tmp_path, r"no vector 'v\(xlna.c1\)'")
+    assert_fails("tones", tmp_path, r"no vector 'v\(xlna.c1\)'")
+
+
+def test_tones_garbled_value_fails(tmp_path):
+    tones_file(tmp_path, (750, 753), (300, 400))
+    path = tmp_path / post.TONES_FILE
+    lines = path.read_text().splitlines()
+    index = lines.index("Values:") + 1002
+    lines[index] = lines[index].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("tones", tmp_path, "is not a number")
+
+
+# the decks' events and run lengths against the windows of the post script
+
+def deck(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_range_edges_deck_matches_the_windows():
+    text = deck("range_edges")
+    assert "tran 2p 80n 0 2p" in text
+    assert post.EDGES[-1][2][1] == pytest.approx(80e-9)
+    assert "pwl(0 {vdd} 2n {vdd} 2.1n 0 40n 0 40.1n {vdd})" in text
+    assert [edge for _, edge, _ in post.EDGES] == [EDGE_FALL, EDGE_RISE]
+
+
+def test_tones_deck_matches_the_windows():
+    text = deck("tones")
+    assert "tran 2p 120n 0 2p" in text
+    assert post.TONES_LOADED[1] == pytest.approx(120e-9)
+    assert "(time > 20n ? 1 : 0)" in text
+    assert post.TONES_IDLE[1] <= TONE_ON < post.TONES_LOADED[0]

@@ -249,37 +249,79 @@ def test_recovery_long_leaving_again_fails(tmp_path):
 
 # brownout
 
-def brownout_file(folder, after_ua=220.0):
-    t = np.arange(0, 3.4e-6, 1e-9)
+def supply_wave(t, depth=0.9, edge=100e-9, length=1e-6, start=1e-6, vdd=1.5):
+    """The deck's interruption, sampled on t."""
+    corners = [0, start, start + edge, start + edge + length, start + 2 * edge + length]
+    return np.interp(t, corners, [vdd, vdd, depth, depth, vdd])
+
+
+def brownout_file(folder, after_ua=220.0, start=1e-6, depth=0.9, stop=3.4e-6):
+    t = np.arange(0, stop, 1e-9)
+    end = start + 1.2e-6
     idd = np.full(t.shape, 1.9e-3)
-    idd[(t > 1.1e-6) & (t < 2.1e-6)] = 1.6e-3
-    idd += 1.5e-3 * np.exp(-((t - 2.15e-6) / 20e-9) ** 2)
-    ic = np.where(t < 2.1e-6, 213e-6, after_ua * 1e-6)
-    ic = ic + 87e-6 * np.exp(-((t - 2.16e-6) / 20e-9) ** 2)
+    idd[(t > start + 0.1e-6) & (t < end - 0.1e-6)] = 1.6e-3
+    idd += 1.5e-3 * np.exp(-((t - end + 0.05e-6) / 20e-9) ** 2)
+    ic = np.where(t < end - 0.1e-6, 213e-6, after_ua * 1e-6)
+    ic = ic + 87e-6 * np.exp(-((t - end + 0.04e-6) / 20e-9) ** 2)
     write_raw(Path(folder) / "brownout.raw",
-              {"time": t, "i(vdd)": -idd, "i(l.xlna.xcoils.l1)": ic})
+              {"time": t, "i(vdd)": -idd, "i(l.xlna.xcoils.l1)": ic,
+               "v(lead)": supply_wave(t, depth=depth, start=start),
+               "v(xlna.xesd.trig)": 0.2 * np.exp(-((t - end) / 50e-9) ** 2)})
 
 
 @pytest.mark.parametrize("after_ua", [220.0, 205.0])
 def test_brownout_figures(tmp_path, after_ua):
     brownout_file(tmp_path, after_ua)
     got = figures("brownout", tmp_path)
-    assert list(got) == ["idd_before_ma", "idd_peak_ma", "ic_before_ua", "ic_peak_ua",
-                         "ic_after_ua", "ic_change_pct"]
+    assert list(got) == ["depth_v", "interrupted_ns", "idd_before_ma", "idd_peak_ma",
+                         "ic_before_ua", "ic_peak_ua", "ic_after_ua", "ic_change_pct",
+                         "clamp_gate_peak_v"]
+    assert got["depth_v"] == pytest.approx(0.9, abs=1e-9)
+    assert got["interrupted_ns"] == pytest.approx(1200.0, abs=2.0)
     assert got["idd_before_ma"] == pytest.approx(1.9, abs=1e-6)
     assert got["idd_peak_ma"] == pytest.approx(3.4, abs=1e-3)
     assert got["ic_before_ua"] == pytest.approx(213.0, abs=1e-6)
     assert got["ic_peak_ua"] == pytest.approx(after_ua + 87.0, abs=0.5)
     assert got["ic_after_ua"] == pytest.approx(after_ua, abs=1e-6)
     assert got["ic_change_pct"] == pytest.approx(100 * (after_ua / 213.0 - 1), abs=1e-6)
+    assert got["clamp_gate_peak_v"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_brownout_finds_a_later_interruption(tmp_path):
+    # Q1 changes only in the second half, so a window read at a fixed time
+    # would see no change
+    brownout_file(tmp_path, 205.0, start=1.4e-6, depth=0.0, stop=3.8e-6)
+    got = figures("brownout", tmp_path)
+    assert got["depth_v"] == pytest.approx(0.0, abs=1e-9)
+    assert got["ic_change_pct"] == pytest.approx(100 * (205.0 / 213.0 - 1), abs=1e-6)
+
+
+def test_brownout_without_interruption_fails(tmp_path):
+    t = np.arange(0, 3.4e-6, 1e-9)
+    write_raw(tmp_path / "brownout.raw",
+              {"time": t, "i(vdd)": np.full(t.shape, -1.9e-3),
+               "i(l.xlna.xcoils.l1)": np.full(t.shape, 213e-6),
+               "v(lead)": np.full(t.shape, 1.5),
+               "v(xlna.xesd.trig)": np.zeros(t.shape)})
+    assert_fails("brownout", tmp_path, "never interrupted")
 
 
 def test_brownout_too_short_fails(tmp_path):
     t = np.arange(0, 3.0e-6, 1e-9)
     write_raw(tmp_path / "brownout.raw",
               {"time": t, "i(vdd)": np.full(t.shape, -1.9e-3),
-               "i(l.xlna.xcoils.l1)": np.full(t.shape, 213e-6)})
+               "i(l.xlna.xcoils.l1)": np.full(t.shape, 213e-6),
+               "v(lead)": supply_wave(t),
+               "v(xlna.xesd.trig)": np.zeros(t.shape)})
     assert_fails("brownout", tmp_path, "outside the data")
+
+
+def test_brownout_missing_source_fails(tmp_path):
+    t = np.arange(0, 3.4e-6, 1e-9)
+    write_raw(tmp_path / "brownout.raw",
+              {"time": t, "i(vdd)": np.full(t.shape, -1.9e-3),
+               "i(l.xlna.xcoils.l1)": np.full(t.shape, 213e-6)})
+    assert_fails("brownout", tmp_path, r"no vector .v\(lead\)")
 
 
 def test_brownout_missing_file_fails(tmp_path):

@@ -66,56 +66,56 @@ iref_ua=137.5, idd_ref_ua=207.69, iref_06_ua=137.61, iref_09_ua=137.34, rout_moh
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner slow_cold --at temp=105
-pm_deg=90.564, loop_first_db=46.308, f_cross_hz=3.3289e+07, loop_dc_db=66.538
-row bias_loop: met: 90.56412 deg (at least 45) at slow_cold temp=105.0
+pm_deg=78.635, loop_first_db=50.503, f_cross_hz=6.052e+07, loop_dc_db=51.191
+row bias_loop: met: 78.63494 deg (at least 45) at slow_cold temp=105.0
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner fast_hot --at vdd=1.35
-pm_deg=82.202, loop_first_db=49.456, f_cross_hz=3.388e+07, loop_dc_db=64.724
-row bias_loop: met: 82.20204 deg (at least 45) at fast_hot vdd=1.35
+pm_deg=73.816, loop_first_db=53.346, f_cross_hz=8.3077e+07, loop_dc_db=50.43
+row bias_loop: met: 73.81562 deg (at least 45) at fast_hot vdd=1.35
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner fast_hot --at temp=-40
-pm_deg=82.391, loop_first_db=49.396, f_cross_hz=7.2727e+07, loop_dc_db=71.925
-row bias_loop: met: 82.391 deg (at least 45) at fast_hot temp=-40.0
+pm_deg=74.127, loop_first_db=53.243, f_cross_hz=8.1695e+07, loop_dc_db=55.205
+row bias_loop: met: 74.12737 deg (at least 45) at fast_hot temp=-40.0
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner tt_bcs
-pm_deg=85.518, loop_first_db=49.442, f_cross_hz=5.8718e+07, loop_dc_db=68.526
-row bias_loop: met: 85.51794 deg (at least 45) at tt_bcs
+pm_deg=74.128, loop_first_db=53.329, f_cross_hz=8.2453e+07, loop_dc_db=52.707
+row bias_loop: met: 74.12812 deg (at least 45) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner tt_wcs
-pm_deg=84.795, loop_first_db=46.688, f_cross_hz=5.0842e+07, loop_dc_db=70.769
-row bias_loop: met: 84.79494 deg (at least 45) at tt_wcs
+pm_deg=77.038, loop_first_db=50.981, f_cross_hz=6.321e+07, loop_dc_db=54.406
+row bias_loop: met: 77.03784 deg (at least 45) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner ss_bcs
-pm_deg=83.724, loop_first_db=48.911, f_cross_hz=7.2372e+07, loop_dc_db=70.072
-row bias_loop: met: 83.7243 deg (at least 45) at ss_bcs
+pm_deg=76.398, loop_first_db=52.813, f_cross_hz=7.5088e+07, loop_dc_db=53.97
+row bias_loop: met: 76.39838 deg (at least 45) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml loop --corner ff_wcs
-pm_deg=88.378, loop_first_db=46.73, f_cross_hz=2.9153e+07, loop_dc_db=67.82
-row bias_loop: met: 88.37847 deg (at least 45) at ff_wcs
+pm_deg=76.65, loop_first_db=51.006, f_cross_hz=6.5663e+07, loop_dc_db=53.015
+row bias_loop: met: 76.6499 deg (at least 45) at ff_wcs
 ```
 
 ## Bench startup
@@ -124,56 +124,56 @@ row bias_loop: met: 88.37847 deg (at least 45) at ff_wcs
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner slow_cold --at temp=105
-ic_in_ua=243.65, idd_ma=2.1096, ic_pp_ua=4.6293e-08
-row startup: met: 243.6473 uA (at least 100, at most 500) at slow_cold temp=105.0
+ic_in_ua=269.06, idd_ma=2.141, ic_pp_ua=1.6655e-08
+row startup: met: 269.0585 uA (at least 100, at most 500) at slow_cold temp=105.0
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner fast_hot --at vdd=1.35
-ic_in_ua=296.5, idd_ma=2.5897, ic_pp_ua=7.1401e-08
-row startup: met: 296.5004 uA (at least 100, at most 500) at fast_hot vdd=1.35
+ic_in_ua=329.09, idd_ma=2.6303, ic_pp_ua=1.7861e-08
+row startup: met: 329.0928 uA (at least 100, at most 500) at fast_hot vdd=1.35
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner fast_hot --at temp=-40
-ic_in_ua=183.64, idd_ma=1.6196, ic_pp_ua=1.6639e-07
-row startup: met: 183.6359 uA (at least 100, at most 500) at fast_hot temp=-40.0
+ic_in_ua=203.86, idd_ma=1.6302, ic_pp_ua=3.6053e-08
+row startup: met: 203.8624 uA (at least 100, at most 500) at fast_hot temp=-40.0
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner tt_bcs
-ic_in_ua=235.64, idd_ma=2.07, ic_pp_ua=3.2111e-08
-row startup: met: 235.6394 uA (at least 100, at most 500) at tt_bcs
+ic_in_ua=261.66, idd_ma=2.0919, ic_pp_ua=6.8706e-08
+row startup: met: 261.6598 uA (at least 100, at most 500) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner tt_wcs
-ic_in_ua=194.73, idd_ma=1.6952, ic_pp_ua=6.2609e-08
-row startup: met: 194.7269 uA (at least 100, at most 500) at tt_wcs
+ic_in_ua=215.05, idd_ma=1.7141, ic_pp_ua=3.8772e-08
+row startup: met: 215.0513 uA (at least 100, at most 500) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner ss_bcs
-ic_in_ua=180.87, idd_ma=1.6022, ic_pp_ua=8.7473e-08
-row startup: met: 180.8651 uA (at least 100, at most 500) at ss_bcs
+ic_in_ua=200.86, idd_ma=1.6072, ic_pp_ua=9.6903e-08
+row startup: met: 200.8564 uA (at least 100, at most 500) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml startup --corner ff_wcs
-ic_in_ua=246.96, idd_ma=2.1313, ic_pp_ua=1.3697e-07
-row startup: met: 246.9565 uA (at least 100, at most 500) at ff_wcs
+ic_in_ua=272.59, idd_ma=2.1666, ic_pp_ua=2.4857e-08
+row startup: met: 272.5878 uA (at least 100, at most 500) at ff_wcs
 ```
 
 ## Bench ac
@@ -182,111 +182,111 @@ row startup: met: 246.9565 uA (at least 100, at most 500) at ff_wcs
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner slow_cold --at temp=105
-gain_hi_db=16.236, gain_hi_min_db=13.121, gain_lo_db=6.8384, step_db=9.3979, s11_hi_max_db=-16.132, s11_lo_max_db=-19.642, rej_5g8_db=7.0386, repeat_db=0
-mismatch, 10 samples: gain_hi_db=15.457..17.374(sigma 0.688), gain_hi_min_db=12.384..14.129(sigma 0.64), gain_lo_db=6.0717..8.0719(sigma 0.677), step_db=9.3021..9.5184(sigma 0.0747), s11_hi_max_db=-18.667..-13.35(sigma 1.72), s11_lo_max_db=-21.872..-16.55(sigma 1.71), rej_5g8_db=6.8778..7.2488(sigma 0.132), repeat_db=0
-row gain_high: met: 16.23633 dB (at least 12) at slow_cold temp=105.0
-row gain_high_band: met: 13.12082 dB (at least 10) at slow_cold temp=105.0
-row gain_step: met: 9.397935 dB (at least 8, at most 12) at slow_cold temp=105.0
-row gain_step_mismatch: met: 9.302129 dB (at least 8, at most 12) at slow_cold temp=105.0 sample 8; 10 values from 9.3021 to 9.5184
-row s11_high: met: -16.13209 dB (at most -8) at slow_cold temp=105.0
-row s11_low: met: -19.64161 dB (at most -8) at slow_cold temp=105.0
-row rejection_5g8 (stretch): missed: 7.038582 dB (at least 10) at slow_cold temp=105.0
-row s11_high_mismatch: met: -13.34997 dB (at most -8) at slow_cold temp=105.0 sample 8; 10 values from -18.667 to -13.35
-row gain_high_mismatch: met: 15.45696 dB (at least 12) at slow_cold temp=105.0 sample 3; 10 values from 15.457 to 17.374
+gain_hi_db=15.588, gain_hi_min_db=12.634, gain_lo_db=6.6304, step_db=8.9581, s11_hi_max_db=-14.233, s11_lo_max_db=-17.827, rej_5g8_db=7.708, repeat_db=0
+mismatch, 10 samples: gain_hi_db=14.492..17.068(sigma 0.786), gain_hi_min_db=11.678..13.98(sigma 0.69), gain_lo_db=5.3997..8.1564(sigma 0.818), step_db=8.7652..9.1587(sigma 0.113), s11_hi_max_db=-18.38..-11.781(sigma 1.85), s11_lo_max_db=-21.122..-15.187(sigma 1.66), rej_5g8_db=7.3138..8.4239(sigma 0.302), repeat_db=0
+row gain_high: met: 15.58849 dB (at least 12) at slow_cold temp=105.0
+row gain_high_band: met: 12.63378 dB (at least 10) at slow_cold temp=105.0
+row gain_step: met: 8.958065 dB (at least 8, at most 12) at slow_cold temp=105.0
+row gain_step_mismatch: met: 8.765164 dB (at least 8, at most 12) at slow_cold temp=105.0 sample 6; 10 values from 8.7652 to 9.1587
+row s11_high: met: -14.23274 dB (at most -8) at slow_cold temp=105.0
+row s11_low: met: -17.82716 dB (at most -8) at slow_cold temp=105.0
+row rejection_5g8 (stretch): missed: 7.707991 dB (at least 10) at slow_cold temp=105.0
+row s11_high_mismatch: met: -11.78092 dB (at most -8) at slow_cold temp=105.0 sample 2; 10 values from -18.38 to -11.781
+row gain_high_mismatch: met: 14.49221 dB (at least 12) at slow_cold temp=105.0 sample 8; 10 values from 14.492 to 17.068
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner fast_hot --at vdd=1.35
-gain_hi_db=19.162, gain_hi_min_db=16.408, gain_lo_db=8.8568, step_db=10.305, s11_hi_max_db=-13.2, s11_lo_max_db=-17.778, rej_5g8_db=9.2342, repeat_db=0
-mismatch, 10 samples: gain_hi_db=18.3..20.579(sigma 0.757), gain_hi_min_db=15.586..17.776(sigma 0.716), gain_lo_db=8.1072..10.091(sigma 0.664), step_db=10.185..10.488(sigma 0.111), s11_hi_max_db=-15.122..-11.011(sigma 1.35), s11_lo_max_db=-20.976..-14.554(sigma 2.13), rej_5g8_db=9.1216..9.5052(sigma 0.118), repeat_db=0
-row gain_high: met: 19.16152 dB (at least 12) at fast_hot vdd=1.35
-row gain_high_band: met: 16.40849 dB (at least 10) at fast_hot vdd=1.35
-row gain_step: met: 10.30475 dB (at least 8, at most 12) at fast_hot vdd=1.35
-row gain_step_mismatch: met: 10.48792 dB (at least 8, at most 12) at fast_hot vdd=1.35 sample 8; 10 values from 10.185 to 10.488
-row s11_high: met: -13.19969 dB (at most -8) at fast_hot vdd=1.35
-row s11_low: met: -17.77781 dB (at most -8) at fast_hot vdd=1.35
-row rejection_5g8 (stretch): missed: 9.234165 dB (at least 10) at fast_hot vdd=1.35
-row s11_high_mismatch: met: -11.01092 dB (at most -8) at fast_hot vdd=1.35 sample 8; 10 values from -15.122 to -11.011
-row gain_high_mismatch: met: 18.29954 dB (at least 12) at fast_hot vdd=1.35 sample 3; 10 values from 18.3 to 20.579
+gain_hi_db=18.405, gain_hi_min_db=15.387, gain_lo_db=8.6705, step_db=9.735, s11_hi_max_db=-11.75, s11_lo_max_db=-16.405, rej_5g8_db=9.7884, repeat_db=0
+mismatch, 10 samples: gain_hi_db=16.609..20.095(sigma 1.01), gain_hi_min_db=13.579..16.972(sigma 0.98), gain_lo_db=7.3897..10.195(sigma 0.815), step_db=9.2188..9.912(sigma 0.228), s11_hi_max_db=-15.163..-9.6672(sigma 1.55), s11_lo_max_db=-21.937..-13.305(sigma 2.42), rej_5g8_db=9.3092..10.014(sigma 0.222), repeat_db=0
+row gain_high: met: 18.40548 dB (at least 12) at fast_hot vdd=1.35
+row gain_high_band: met: 15.38715 dB (at least 10) at fast_hot vdd=1.35
+row gain_step: met: 9.735005 dB (at least 8, at most 12) at fast_hot vdd=1.35
+row gain_step_mismatch: met: 9.218829 dB (at least 8, at most 12) at fast_hot vdd=1.35 sample 4; 10 values from 9.2188 to 9.912
+row s11_high: met: -11.74998 dB (at most -8) at fast_hot vdd=1.35
+row s11_low: met: -16.40452 dB (at most -8) at fast_hot vdd=1.35
+row rejection_5g8 (stretch): missed: 9.788437 dB (at least 10) at fast_hot vdd=1.35
+row s11_high_mismatch: met: -9.667175 dB (at most -8) at fast_hot vdd=1.35 sample 2; 10 values from -15.163 to -9.6672
+row gain_high_mismatch: met: 16.60854 dB (at least 12) at fast_hot vdd=1.35 sample 4; 10 values from 16.609 to 20.095
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner fast_hot --at temp=-40
-gain_hi_db=19.149, gain_hi_min_db=16.199, gain_lo_db=8.7147, step_db=10.435, s11_hi_max_db=-12.649, s11_lo_max_db=-17.197, rej_5g8_db=8.9073, repeat_db=0
-mismatch, 10 samples: gain_hi_db=18.327..20.587(sigma 0.765), gain_hi_min_db=15.425..17.546(sigma 0.711), gain_lo_db=8.0071..9.9656(sigma 0.67), step_db=10.314..10.621(sigma 0.116), s11_hi_max_db=-14.382..-10.564(sigma 1.28), s11_lo_max_db=-19.992..-14.14(sigma 2), rej_5g8_db=8.8066..9.1581(sigma 0.11), repeat_db=-1.0461e-10..0(sigma 3.31e-11)
-row gain_high: met: 19.14944 dB (at least 12) at fast_hot temp=-40.0
-row gain_high_band: met: 16.19932 dB (at least 10) at fast_hot temp=-40.0
-row gain_step: met: 10.43473 dB (at least 8, at most 12) at fast_hot temp=-40.0
-row gain_step_mismatch: met: 10.62141 dB (at least 8, at most 12) at fast_hot temp=-40.0 sample 8; 10 values from 10.314 to 10.621
-row s11_high: met: -12.64929 dB (at most -8) at fast_hot temp=-40.0
-row s11_low: met: -17.19658 dB (at most -8) at fast_hot temp=-40.0
-row rejection_5g8 (stretch): missed: 8.9073 dB (at least 10) at fast_hot temp=-40.0
-row s11_high_mismatch: met: -10.56406 dB (at most -8) at fast_hot temp=-40.0 sample 8; 10 values from -14.382 to -10.564
-row gain_high_mismatch: met: 18.32663 dB (at least 12) at fast_hot temp=-40.0 sample 3; 10 values from 18.327 to 20.587
+gain_hi_db=18.4, gain_hi_min_db=15.23, gain_lo_db=8.4508, step_db=9.9495, s11_hi_max_db=-11.479, s11_lo_max_db=-16.261, rej_5g8_db=9.4718, repeat_db=0
+mismatch, 10 samples: gain_hi_db=16.557..20.133(sigma 1.04), gain_hi_min_db=13.459..16.835(sigma 0.977), gain_lo_db=7.1781..10.002(sigma 0.82), step_db=9.3786..10.164(sigma 0.253), s11_hi_max_db=-14.849..-9.3893(sigma 1.54), s11_lo_max_db=-21.964..-13.073(sigma 2.51), rej_5g8_db=9.0194..9.6946(sigma 0.209), repeat_db=0..3.1207e-11(sigma 9.87e-12)
+row gain_high: met: 18.40026 dB (at least 12) at fast_hot temp=-40.0
+row gain_high_band: met: 15.23011 dB (at least 10) at fast_hot temp=-40.0
+row gain_step: met: 9.949476 dB (at least 8, at most 12) at fast_hot temp=-40.0
+row gain_step_mismatch: met: 9.378604 dB (at least 8, at most 12) at fast_hot temp=-40.0 sample 4; 10 values from 9.3786 to 10.164
+row s11_high: met: -11.47912 dB (at most -8) at fast_hot temp=-40.0
+row s11_low: met: -16.26117 dB (at most -8) at fast_hot temp=-40.0
+row rejection_5g8 (stretch): missed: 9.471764 dB (at least 10) at fast_hot temp=-40.0
+row s11_high_mismatch: met: -9.389274 dB (at most -8) at fast_hot temp=-40.0 sample 2; 10 values from -14.849 to -9.3893
+row gain_high_mismatch: met: 16.55668 dB (at least 12) at fast_hot temp=-40.0 sample 4; 10 values from 16.557 to 20.133
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner tt_bcs
-gain_hi_db=19.182, gain_hi_min_db=16.354, gain_lo_db=8.8242, step_db=10.357, s11_hi_max_db=-12.946, s11_lo_max_db=-17.468, rej_5g8_db=9.0902, repeat_db=0
-mismatch, 10 samples: gain_hi_db=18.336..20.606(sigma 0.76), gain_hi_min_db=15.552..17.71(sigma 0.713), gain_lo_db=8.092..10.065(sigma 0.665), step_db=10.238..10.541(sigma 0.112), s11_hi_max_db=-14.781..-10.813(sigma 1.31), s11_lo_max_db=-20.464..-14.337(sigma 2.06), rej_5g8_db=8.9834..9.3512(sigma 0.114), repeat_db=0
-row gain_high: met: 19.18159 dB (at least 12) at tt_bcs
-row gain_high_band: met: 16.35384 dB (at least 10) at tt_bcs
-row gain_step: met: 10.35735 dB (at least 8, at most 12) at tt_bcs
-row gain_step_mismatch: met: 10.54121 dB (at least 8, at most 12) at tt_bcs sample 8; 10 values from 10.238 to 10.541
-row s11_high: met: -12.9456 dB (at most -8) at tt_bcs
-row s11_low: met: -17.46772 dB (at most -8) at tt_bcs
-row rejection_5g8 (stretch): missed: 9.090224 dB (at least 10) at tt_bcs
+gain_hi_db=18.439, gain_hi_min_db=15.362, gain_lo_db=8.6026, step_db=9.8365, s11_hi_max_db=-11.65, s11_lo_max_db=-16.327, rej_5g8_db=9.6504, repeat_db=0
+mismatch, 10 samples: gain_hi_db=16.624..20.144(sigma 1.02), gain_hi_min_db=13.574..16.953(sigma 0.977), gain_lo_db=7.3271..10.134(sigma 0.815), step_db=9.2973..10.029(sigma 0.239), s11_hi_max_db=-15.04..-9.5599(sigma 1.55), s11_lo_max_db=-21.964..-13.191(sigma 2.47), rej_5g8_db=9.1853..9.8745(sigma 0.215), repeat_db=-4.6534e-10..1.7738e-10(sigma 1.74e-10)
+row gain_high: met: 18.43912 dB (at least 12) at tt_bcs
+row gain_high_band: met: 15.3625 dB (at least 10) at tt_bcs
+row gain_step: met: 9.836508 dB (at least 8, at most 12) at tt_bcs
+row gain_step_mismatch: met: 9.297279 dB (at least 8, at most 12) at tt_bcs sample 4; 10 values from 9.2973 to 10.029
+row s11_high: met: -11.64972 dB (at most -8) at tt_bcs
+row s11_low: met: -16.32696 dB (at most -8) at tt_bcs
+row rejection_5g8 (stretch): missed: 9.650403 dB (at least 10) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner tt_wcs
-gain_hi_db=16.974, gain_hi_min_db=13.958, gain_lo_db=6.8346, step_db=10.14, s11_hi_max_db=-15.403, s11_lo_max_db=-19.245, rej_5g8_db=7.8549, repeat_db=0
-mismatch, 10 samples: gain_hi_db=16.198..18.166(sigma 0.706), gain_hi_min_db=13.237..14.979(sigma 0.646), gain_lo_db=6.0905..8.0884(sigma 0.681), step_db=10.061..10.258(sigma 0.0751), s11_hi_max_db=-17.658..-12.815(sigma 1.58), s11_lo_max_db=-21.463..-16.217(sigma 1.7), rej_5g8_db=7.7121..8.0656(sigma 0.131), repeat_db=0..1.7764e-14(sigma 5.62e-15)
-row gain_high: met: 16.97446 dB (at least 12) at tt_wcs
-row gain_high_band: met: 13.95786 dB (at least 10) at tt_wcs
-row gain_step: met: 10.13985 dB (at least 8, at most 12) at tt_wcs
-row gain_step_mismatch: met: 10.25845 dB (at least 8, at most 12) at tt_wcs sample 1; 10 values from 10.061 to 10.258
-row s11_high: met: -15.40282 dB (at most -8) at tt_wcs
-row s11_low: met: -19.24495 dB (at most -8) at tt_wcs
-row rejection_5g8 (stretch): missed: 7.85494 dB (at least 10) at tt_wcs
+gain_hi_db=16.323, gain_hi_min_db=13.485, gain_lo_db=6.5417, step_db=9.7811, s11_hi_max_db=-13.786, s11_lo_max_db=-17.76, rej_5g8_db=8.5032, repeat_db=-1.0994e-09
+mismatch, 10 samples: gain_hi_db=15.16..17.87(sigma 0.833), gain_hi_min_db=12.507..14.869(sigma 0.708), gain_lo_db=5.3067..8.0773(sigma 0.818), step_db=9.6244..9.8903(sigma 0.0874), s11_hi_max_db=-17.897..-11.394(sigma 1.82), s11_lo_max_db=-21.45..-15.014(sigma 1.79), rej_5g8_db=8.1173..9.1835(sigma 0.289), repeat_db=-5.7495e-10..3.2401e-10(sigma 2.2e-10)
+row gain_high: met: 16.32286 dB (at least 12) at tt_wcs
+row gain_high_band: met: 13.48471 dB (at least 10) at tt_wcs
+row gain_step: met: 9.781124 dB (at least 8, at most 12) at tt_wcs
+row gain_step_mismatch: met: 9.624403 dB (at least 8, at most 12) at tt_wcs sample 6; 10 values from 9.6244 to 9.8903
+row s11_high: met: -13.78646 dB (at most -8) at tt_wcs
+row s11_low: met: -17.76003 dB (at most -8) at tt_wcs
+row rejection_5g8 (stretch): missed: 8.503235 dB (at least 10) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner ss_bcs
-gain_hi_db=19.072, gain_hi_min_db=16.239, gain_lo_db=8.909, step_db=10.163, s11_hi_max_db=-12.929, s11_lo_max_db=-17.433, rej_5g8_db=9.0334, repeat_db=0
-mismatch, 10 samples: gain_hi_db=18.25..20.498(sigma 0.762), gain_hi_min_db=15.461..17.592(sigma 0.713), gain_lo_db=8.1967..10.15(sigma 0.668), step_db=10.046..10.348(sigma 0.112), s11_hi_max_db=-14.716..-10.8(sigma 1.31), s11_lo_max_db=-20.332..-14.309(sigma 2.05), rej_5g8_db=8.9299..9.2911(sigma 0.113), repeat_db=0
-row gain_high: met: 19.07167 dB (at least 12) at ss_bcs
-row gain_high_band: met: 16.23919 dB (at least 10) at ss_bcs
-row gain_step: met: 10.16272 dB (at least 8, at most 12) at ss_bcs
-row gain_step_mismatch: met: 10.3479 dB (at least 8, at most 12) at ss_bcs sample 8; 10 values from 10.046 to 10.348
-row s11_high: met: -12.92923 dB (at most -8) at ss_bcs
-row s11_low: met: -17.43302 dB (at most -8) at ss_bcs
-row rejection_5g8 (stretch): missed: 9.033424 dB (at least 10) at ss_bcs
+gain_hi_db=18.335, gain_hi_min_db=15.267, gain_lo_db=8.7094, step_db=9.6259, s11_hi_max_db=-11.687, s11_lo_max_db=-16.345, rej_5g8_db=9.5963, repeat_db=0
+mismatch, 10 samples: gain_hi_db=16.515..20.059(sigma 1.03), gain_hi_min_db=13.479..16.873(sigma 0.982), gain_lo_db=7.4217..10.266(sigma 0.827), step_db=9.0928..9.8243(sigma 0.235), s11_hi_max_db=-15.13..-9.5659(sigma 1.58), s11_lo_max_db=-22.114..-13.153(sigma 2.52), rej_5g8_db=9.1342..9.8237(sigma 0.214), repeat_db=0
+row gain_high: met: 18.33531 dB (at least 12) at ss_bcs
+row gain_high_band: met: 15.267 dB (at least 10) at ss_bcs
+row gain_step: met: 9.625898 dB (at least 8, at most 12) at ss_bcs
+row gain_step_mismatch: met: 9.092831 dB (at least 8, at most 12) at ss_bcs sample 4; 10 values from 9.0928 to 9.8243
+row s11_high: met: -11.68687 dB (at most -8) at ss_bcs
+row s11_low: met: -16.34536 dB (at most -8) at ss_bcs
+row rejection_5g8 (stretch): missed: 9.59632 dB (at least 10) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml ac --corner ff_wcs
-gain_hi_db=16.787, gain_hi_min_db=13.726, gain_lo_db=6.6788, step_db=10.109, s11_hi_max_db=-15.73, s11_lo_max_db=-19.511, rej_5g8_db=7.575, repeat_db=-3.3678e-09
-mismatch, 10 samples: gain_hi_db=15.999..17.954(sigma 0.696), gain_hi_min_db=12.986..14.738(sigma 0.642), gain_lo_db=5.9151..7.9274(sigma 0.679), step_db=10.026..10.227(sigma 0.0749), s11_hi_max_db=-18.14..-13.049(sigma 1.65), s11_lo_max_db=-21.756..-16.431(sigma 1.72), rej_5g8_db=7.4203..7.7857(sigma 0.131), repeat_db=-6.0799e-10..3.5527e-15(sigma 1.92e-10)
-row gain_high: met: 16.78746 dB (at least 12) at ff_wcs
-row gain_high_band: met: 13.72552 dB (at least 10) at ff_wcs
-row gain_step: met: 10.10862 dB (at least 8, at most 12) at ff_wcs
-row gain_step_mismatch: met: 10.22687 dB (at least 8, at most 12) at ff_wcs sample 1; 10 values from 10.026 to 10.227
-row s11_high: met: -15.72988 dB (at most -8) at ff_wcs
-row s11_low: met: -19.51133 dB (at most -8) at ff_wcs
-row rejection_5g8 (stretch): missed: 7.575018 dB (at least 10) at ff_wcs
+gain_hi_db=16.141, gain_hi_min_db=13.252, gain_lo_db=6.3692, step_db=9.7718, s11_hi_max_db=-13.961, s11_lo_max_db=-17.839, rej_5g8_db=8.255, repeat_db=4.3545e-09
+mismatch, 10 samples: gain_hi_db=15.014..17.653(sigma 0.811), gain_hi_min_db=12.292..14.613(sigma 0.697), gain_lo_db=5.1489..7.8822(sigma 0.808), step_db=9.6023..9.8811(sigma 0.0925), s11_hi_max_db=-18.053..-11.57(sigma 1.82), s11_lo_max_db=-21.232..-15.171(sigma 1.69), rej_5g8_db=7.87..8.9453(sigma 0.292), repeat_db=-1.3469e-09..5.0947e-10(sigma 5.27e-10)
+row gain_high: met: 16.14098 dB (at least 12) at ff_wcs
+row gain_high_band: met: 13.25248 dB (at least 10) at ff_wcs
+row gain_step: met: 9.771807 dB (at least 8, at most 12) at ff_wcs
+row gain_step_mismatch: met: 9.602313 dB (at least 8, at most 12) at ff_wcs sample 6; 10 values from 9.6023 to 9.8811
+row s11_high: met: -13.96123 dB (at most -8) at ff_wcs
+row s11_low: met: -17.83921 dB (at most -8) at ff_wcs
+row rejection_5g8 (stretch): missed: 8.255019 dB (at least 10) at ff_wcs
 ```
 
 ## Bench noise
@@ -295,56 +295,56 @@ row rejection_5g8 (stretch): missed: 7.575018 dB (at least 10) at ff_wcs
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner slow_cold --at temp=105
-nf_db=4.6408
-row nf: met: 4.640825 dB (at most 5) at slow_cold temp=105.0
+nf_db=4.8714
+row nf: met: 4.871395 dB (at most 5) at slow_cold temp=105.0
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner fast_hot --at vdd=1.35
-nf_db=3.9181
-row nf: met: 3.9181 dB (at most 5) at fast_hot vdd=1.35
+nf_db=4.1608
+row nf: met: 4.160798 dB (at most 5) at fast_hot vdd=1.35
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner fast_hot --at temp=-40
-nf_db=2.7218
-row nf: met: 2.721826 dB (at most 5) at fast_hot temp=-40.0
+nf_db=2.9086
+row nf: met: 2.908554 dB (at most 5) at fast_hot temp=-40.0
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner tt_bcs
-nf_db=3.3032
-row nf: met: 3.303247 dB (at most 5) at tt_bcs
+nf_db=3.5181
+row nf: met: 3.518145 dB (at most 5) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner tt_wcs
-nf_db=3.8998
-row nf: met: 3.899753 dB (at most 5) at tt_wcs
+nf_db=4.1089
+row nf: met: 4.108862 dB (at most 5) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner ss_bcs
-nf_db=2.7464
-row nf: met: 2.746364 dB (at most 5) at ss_bcs
+nf_db=2.9331
+row nf: met: 2.933083 dB (at most 5) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml noise --corner ff_wcs
-nf_db=4.5643
-row nf: met: 4.564324 dB (at most 5) at ff_wcs
+nf_db=4.8031
+row nf: met: 4.803106 dB (at most 5) at ff_wcs
 ```
 
 ## Bench sp
@@ -353,115 +353,115 @@ row nf: met: 4.564324 dB (at most 5) at ff_wcs
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner slow_cold --at temp=105
-idd_sp_ma=2.1096, mu_hi_min=2.3323, mu_hi_wide_min=1.1312, mu_hi_low_min=1.1318, s11_hi_hf_max=0.80966, s21_hi_db=11.763, mu_lo_min=2.3667, mu_lo_wide_min=1.1318, mu_lo_low_min=1.1318, s11_lo_hf_max=0.8089, s21_lo_db=3.6491
-mismatch, 10 samples: idd_sp_ma=1.944..2.3181(sigma 0.131), mu_hi_min=2.2568..2.382(sigma 0.0393), mu_hi_wide_min=1.1232..1.1395(sigma 0.00483), mu_hi_low_min=1.1227..1.1403(sigma 0.00525), s11_hi_hf_max=0.79819..0.81613(sigma 0.00638), s21_hi_db=11.266..12.391(sigma 0.422), mu_lo_min=2.2891..2.4201(sigma 0.0412), mu_lo_wide_min=1.1237..1.1402(sigma 0.00487), mu_lo_low_min=1.1227..1.1403(sigma 0.00525), s11_lo_hf_max=0.79737..0.81541(sigma 0.0064), s21_lo_db=3.1712..4.4359(sigma 0.437)
-row mu_high: met: 2.332345 (at least 1.1) at slow_cold temp=105.0
-row mu_low: met: 2.366689 (at least 1.1) at slow_cold temp=105.0
-row mu_high_wide: met: 1.131231 (at least 1.1) at slow_cold temp=105.0
-row mu_low_wide: met: 1.131794 (at least 1.1) at slow_cold temp=105.0
-row mu_high_below_band: met: 1.131847 (at least 1) at slow_cold temp=105.0
-row mu_low_below_band: met: 1.131847 (at least 1) at slow_cold temp=105.0
-row s11_hf_high: met: 0.8096589 (at most 0.9) at slow_cold temp=105.0
-row s11_hf_low: met: 0.8089021 (at most 0.9) at slow_cold temp=105.0
-row s11_hf_low_mismatch: met: 0.8154127 (at most 0.9) at slow_cold temp=105.0 sample 3; 10 values from 0.79737 to 0.81541
+idd_sp_ma=2.141, mu_hi_min=2.3028, mu_hi_wide_min=1.1276, mu_hi_low_min=1.1378, s11_hi_hf_max=0.84199, s21_hi_db=10.511, mu_lo_min=2.3328, mu_lo_wide_min=1.1281, mu_lo_low_min=1.1378, s11_lo_hf_max=0.84145, s21_lo_db=3.1708
+mismatch, 10 samples: idd_sp_ma=1.9614..2.3798(sigma 0.151), mu_hi_min=2.208..2.3304(sigma 0.0371), mu_hi_wide_min=1.1208..1.138(sigma 0.00462), mu_hi_low_min=1.1219..1.1505(sigma 0.00826), s11_hi_hf_max=0.83104..0.84888(sigma 0.00538), s21_hi_db=9.8597..11.281(sigma 0.459), mu_lo_min=2.2343..2.3583(sigma 0.0385), mu_lo_wide_min=1.1213..1.1386(sigma 0.00465), mu_lo_low_min=1.1219..1.1505(sigma 0.00826), s11_lo_hf_max=0.83047..0.84836(sigma 0.0054), s21_lo_db=2.4134..4.0892(sigma 0.51)
+row mu_high: met: 2.30276 (at least 1.1) at slow_cold temp=105.0
+row mu_low: met: 2.332833 (at least 1.1) at slow_cold temp=105.0
+row mu_high_wide: met: 1.127565 (at least 1.1) at slow_cold temp=105.0
+row mu_low_wide: met: 1.12808 (at least 1.1) at slow_cold temp=105.0
+row mu_high_below_band: met: 1.137752 (at least 1) at slow_cold temp=105.0
+row mu_low_below_band: met: 1.137752 (at least 1) at slow_cold temp=105.0
+row s11_hf_high: met: 0.8419856 (at most 0.9) at slow_cold temp=105.0
+row s11_hf_low: met: 0.8414501 (at most 0.9) at slow_cold temp=105.0
+row s11_hf_low_mismatch: met: 0.8483646 (at most 0.9) at slow_cold temp=105.0 sample 8; 10 values from 0.83047 to 0.84836
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner fast_hot --at vdd=1.35
-idd_sp_ma=2.5897, mu_hi_min=2.2643, mu_hi_wide_min=1.1749, mu_hi_low_min=1.1031, s11_hi_hf_max=0.74655, s21_hi_db=15.119, mu_lo_min=2.3435, mu_lo_wide_min=1.1763, mu_lo_low_min=1.1031, s11_lo_hf_max=0.74534, s21_lo_db=5.5434
-mismatch, 10 samples: idd_sp_ma=2.3855..2.8472(sigma 0.161), mu_hi_min=2.0745..2.432(sigma 0.111), mu_hi_wide_min=1.1648..1.1861(sigma 0.00646), mu_hi_low_min=1.0956..1.1102(sigma 0.00439), s11_hi_hf_max=0.72931..0.75646(sigma 0.00958), s21_hi_db=14.614..15.874(sigma 0.429), mu_lo_min=2.2407..2.4561(sigma 0.0674), mu_lo_wide_min=1.1661..1.1878(sigma 0.00655), mu_lo_low_min=1.0956..1.1102(sigma 0.00439), s11_lo_hf_max=0.73396..0.75533(sigma 0.00749), s21_lo_db=5.0876..6.3141(sigma 0.413)
-row mu_high: met: 2.264289 (at least 1.1) at fast_hot vdd=1.35
-row mu_low: met: 2.34346 (at least 1.1) at fast_hot vdd=1.35
-row mu_high_wide: met: 1.174899 (at least 1.1) at fast_hot vdd=1.35
-row mu_low_wide: met: 1.176336 (at least 1.1) at fast_hot vdd=1.35
-row mu_high_below_band: met: 1.103084 (at least 1) at fast_hot vdd=1.35
-row mu_low_below_band: met: 1.103084 (at least 1) at fast_hot vdd=1.35
-row s11_hf_high: met: 0.7465493 (at most 0.9) at fast_hot vdd=1.35
-row s11_hf_low: met: 0.7453447 (at most 0.9) at fast_hot vdd=1.35
-row s11_hf_low_mismatch: met: 0.7553298 (at most 0.9) at fast_hot vdd=1.35 sample 3; 10 values from 0.73396 to 0.75533
+idd_sp_ma=2.6303, mu_hi_min=2.2921, mu_hi_wide_min=1.1694, mu_hi_low_min=1.1054, s11_hi_hf_max=0.81753, s21_hi_db=13.176, mu_lo_min=2.2894, mu_lo_wide_min=1.1707, mu_lo_low_min=1.1054, s11_lo_hf_max=0.81676, s21_lo_db=4.9117
+mismatch, 10 samples: idd_sp_ma=2.4097..2.9266(sigma 0.186), mu_hi_min=2.0042..2.4018(sigma 0.123), mu_hi_wide_min=1.1599..1.1836(sigma 0.00649), mu_hi_low_min=1.0927..1.1156(sigma 0.00671), s11_hi_hf_max=0.80258..0.82703(sigma 0.00738), s21_hi_db=12.434..13.953(sigma 0.48), mu_lo_min=1.9959..2.4197(sigma 0.133), mu_lo_wide_min=1.1611..1.1851(sigma 0.00659), mu_lo_low_min=1.0927..1.1156(sigma 0.00671), s11_lo_hf_max=0.80175..0.8263(sigma 0.00742), s21_lo_db=4.2229..5.766(sigma 0.469)
+row mu_high: met: 2.29207 (at least 1.1) at fast_hot vdd=1.35
+row mu_low: met: 2.289365 (at least 1.1) at fast_hot vdd=1.35
+row mu_high_wide: met: 1.169422 (at least 1.1) at fast_hot vdd=1.35
+row mu_low_wide: met: 1.170739 (at least 1.1) at fast_hot vdd=1.35
+row mu_high_below_band: met: 1.105441 (at least 1) at fast_hot vdd=1.35
+row mu_low_below_band: met: 1.105441 (at least 1) at fast_hot vdd=1.35
+row s11_hf_high: met: 0.8175304 (at most 0.9) at fast_hot vdd=1.35
+row s11_hf_low: met: 0.8167607 (at most 0.9) at fast_hot vdd=1.35
+row s11_hf_low_mismatch: met: 0.8262991 (at most 0.9) at fast_hot vdd=1.35 sample 8; 10 values from 0.80175 to 0.8263
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner fast_hot --at temp=-40
-idd_sp_ma=1.6196, mu_hi_min=2.1837, mu_hi_wide_min=1.1886, mu_hi_low_min=1.1021, s11_hi_hf_max=0.74062, s21_hi_db=15.333, mu_lo_min=2.3554, mu_lo_wide_min=1.1906, mu_lo_low_min=1.1021, s11_lo_hf_max=0.73908, s21_lo_db=5.382
-mismatch, 10 samples: idd_sp_ma=1.4882..1.7804(sigma 0.101), mu_hi_min=2.0017..2.3742(sigma 0.111), mu_hi_wide_min=1.1774..1.2009(sigma 0.00712), mu_hi_low_min=1.0947..1.1092(sigma 0.00428), s11_hi_hf_max=0.72797..0.75036(sigma 0.00912), s21_hi_db=14.809..16.118(sigma 0.435), mu_lo_min=2.2444..2.4781(sigma 0.0718), mu_lo_wide_min=1.1793..1.2032(sigma 0.00724), mu_lo_low_min=1.0947..1.1092(sigma 0.00428), s11_lo_hf_max=0.73622..0.75229(sigma 0.00533), s21_lo_db=4.9302..6.1663(sigma 0.414)
-row mu_high: met: 2.183688 (at least 1.1) at fast_hot temp=-40.0
-row mu_low: met: 2.355372 (at least 1.1) at fast_hot temp=-40.0
-row mu_high_wide: met: 1.188568 (at least 1.1) at fast_hot temp=-40.0
-row mu_low_wide: met: 1.190587 (at least 1.1) at fast_hot temp=-40.0
-row mu_high_below_band: met: 1.102074 (at least 1) at fast_hot temp=-40.0
-row mu_low_below_band: met: 1.102074 (at least 1) at fast_hot temp=-40.0
-row s11_hf_high: met: 0.7406171 (at most 0.9) at fast_hot temp=-40.0
-row s11_hf_low: met: 0.7390849 (at most 0.9) at fast_hot temp=-40.0
-row s11_hf_low_mismatch: met: 0.7522854 (at most 0.9) at fast_hot temp=-40.0 sample 8; 10 values from 0.73622 to 0.75229
+idd_sp_ma=1.6302, mu_hi_min=2.2938, mu_hi_wide_min=1.1863, mu_hi_low_min=1.1029, s11_hi_hf_max=0.80299, s21_hi_db=13.431, mu_lo_min=2.2819, mu_lo_wide_min=1.1883, mu_lo_low_min=1.1029, s11_lo_hf_max=0.80192, s21_lo_db=4.7044
+mismatch, 10 samples: idd_sp_ma=1.4898..1.819(sigma 0.119), mu_hi_min=2.0011..2.4407(sigma 0.137), mu_hi_wide_min=1.1754..1.2037(sigma 0.00783), mu_hi_low_min=1.0902..1.1132(sigma 0.00668), s11_hi_hf_max=0.78564..0.81384(sigma 0.00848), s21_hi_db=12.653..14.244(sigma 0.504), mu_lo_min=1.9895..2.4533(sigma 0.145), mu_lo_wide_min=1.1772..1.206(sigma 0.00799), mu_lo_low_min=1.0902..1.1132(sigma 0.00668), s11_lo_hf_max=0.78445..0.81285(sigma 0.00854), s21_lo_db=4.0201..5.5716(sigma 0.47)
+row mu_high: met: 2.293752 (at least 1.1) at fast_hot temp=-40.0
+row mu_low: met: 2.281869 (at least 1.1) at fast_hot temp=-40.0
+row mu_high_wide: met: 1.186343 (at least 1.1) at fast_hot temp=-40.0
+row mu_low_wide: met: 1.188316 (at least 1.1) at fast_hot temp=-40.0
+row mu_high_below_band: met: 1.1029 (at least 1) at fast_hot temp=-40.0
+row mu_low_below_band: met: 1.1029 (at least 1) at fast_hot temp=-40.0
+row s11_hf_high: met: 0.8029862 (at most 0.9) at fast_hot temp=-40.0
+row s11_hf_low: met: 0.8019201 (at most 0.9) at fast_hot temp=-40.0
+row s11_hf_low_mismatch: met: 0.8128469 (at most 0.9) at fast_hot temp=-40.0 sample 8; 10 values from 0.78445 to 0.81285
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner tt_bcs
-idd_sp_ma=2.07, mu_hi_min=2.2133, mu_hi_wide_min=1.1829, mu_hi_low_min=1.1022, s11_hi_hf_max=0.74352, s21_hi_db=15.248, mu_lo_min=2.3512, mu_lo_wide_min=1.1846, mu_lo_low_min=1.1022, s11_lo_hf_max=0.74218, s21_lo_db=5.5033
-mismatch, 10 samples: idd_sp_ma=1.9053..2.2752(sigma 0.129), mu_hi_min=2.0264..2.4093(sigma 0.116), mu_hi_wide_min=1.1723..1.1948(sigma 0.00685), mu_hi_low_min=1.0949..1.1093(sigma 0.00432), s11_hi_hf_max=0.72862..0.7534(sigma 0.00937), s21_hi_db=14.736..16.015(sigma 0.431), mu_lo_min=2.2435..2.4694(sigma 0.0701), mu_lo_wide_min=1.1738..1.1968(sigma 0.00695), mu_lo_low_min=1.0949..1.1093(sigma 0.00432), s11_lo_hf_max=0.7364..0.75214(sigma 0.00602), s21_lo_db=5.0586..6.2791(sigma 0.413)
-row mu_high: met: 2.213256 (at least 1.1) at tt_bcs
-row mu_low: met: 2.351238 (at least 1.1) at tt_bcs
-row mu_high_wide: met: 1.18293 (at least 1.1) at tt_bcs
-row mu_low_wide: met: 1.184597 (at least 1.1) at tt_bcs
-row mu_high_below_band: met: 1.102248 (at least 1) at tt_bcs
-row mu_low_below_band: met: 1.102248 (at least 1) at tt_bcs
-row s11_hf_high: met: 0.7435192 (at most 0.9) at tt_bcs
-row s11_hf_low: met: 0.742181 (at most 0.9) at tt_bcs
+idd_sp_ma=2.0919, mu_hi_min=2.2925, mu_hi_wide_min=1.1797, mu_hi_low_min=1.1037, s11_hi_hf_max=0.81023, s21_hi_db=13.324, mu_lo_min=2.2812, mu_lo_wide_min=1.1813, mu_lo_low_min=1.1037, s11_lo_hf_max=0.80933, s21_lo_db=4.8479
+mismatch, 10 samples: idd_sp_ma=1.9146..2.3302(sigma 0.15), mu_hi_min=1.9997..2.4279(sigma 0.134), mu_hi_wide_min=1.1693..1.1959(sigma 0.00734), mu_hi_low_min=1.091..1.1139(sigma 0.00667), s11_hi_hf_max=0.79415..0.82038(sigma 0.0079), s21_hi_db=12.569..14.116(sigma 0.49), mu_lo_min=1.99..2.4428(sigma 0.142), mu_lo_wide_min=1.1707..1.1977(sigma 0.00747), mu_lo_low_min=1.091..1.1139(sigma 0.00667), s11_lo_hf_max=0.79317..0.81954(sigma 0.00795), s21_lo_db=4.1634..5.7047(sigma 0.468)
+row mu_high: met: 2.292532 (at least 1.1) at tt_bcs
+row mu_low: met: 2.281226 (at least 1.1) at tt_bcs
+row mu_high_wide: met: 1.179739 (at least 1.1) at tt_bcs
+row mu_low_wide: met: 1.181321 (at least 1.1) at tt_bcs
+row mu_high_below_band: met: 1.103718 (at least 1) at tt_bcs
+row mu_low_below_band: met: 1.103718 (at least 1) at tt_bcs
+row s11_hf_high: met: 0.8102295 (at most 0.9) at tt_bcs
+row s11_hf_low: met: 0.8093348 (at most 0.9) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner tt_wcs
-idd_sp_ma=1.6952, mu_hi_min=2.3824, mu_hi_wide_min=1.1351, mu_hi_low_min=1.1311, s11_hi_hf_max=0.80716, s21_hi_db=12.413, mu_lo_min=2.4149, mu_lo_wide_min=1.1359, mu_lo_low_min=1.1311, s11_lo_hf_max=0.80624, s21_lo_db=3.6253
-mismatch, 10 samples: idd_sp_ma=1.5596..1.8634(sigma 0.106), mu_hi_min=2.3044..2.437(sigma 0.0414), mu_hi_wide_min=1.1267..1.144(sigma 0.00511), mu_hi_low_min=1.122..1.1395(sigma 0.00517), s11_hi_hf_max=0.79546..0.8136(sigma 0.00655), s21_hi_db=11.897..13.054(sigma 0.428), mu_lo_min=2.335..2.4739(sigma 0.0435), mu_lo_wide_min=1.1274..1.1449(sigma 0.00516), mu_lo_low_min=1.122..1.1395(sigma 0.00517), s11_lo_hf_max=0.79447..0.81274(sigma 0.00658), s21_lo_db=3.1437..4.4305(sigma 0.44)
-row mu_high: met: 2.382444 (at least 1.1) at tt_wcs
-row mu_low: met: 2.414926 (at least 1.1) at tt_wcs
-row mu_high_wide: met: 1.135116 (at least 1.1) at tt_wcs
-row mu_low_wide: met: 1.135874 (at least 1.1) at tt_wcs
-row mu_high_below_band: met: 1.131051 (at least 1) at tt_wcs
-row mu_low_below_band: met: 1.131051 (at least 1) at tt_wcs
-row s11_hf_high: met: 0.8071644 (at most 0.9) at tt_wcs
-row s11_hf_low: met: 0.8062442 (at most 0.9) at tt_wcs
+idd_sp_ma=1.7142, mu_hi_min=2.3732, mu_hi_wide_min=1.133, mu_hi_low_min=1.1347, s11_hi_hf_max=0.83588, s21_hi_db=11.076, mu_lo_min=2.4017, mu_lo_wide_min=1.1337, mu_lo_low_min=1.1347, s11_lo_hf_max=0.83519, s21_lo_db=3.0661
+mismatch, 10 samples: idd_sp_ma=1.5681..1.9088(sigma 0.123), mu_hi_min=2.2647..2.4005(sigma 0.0418), mu_hi_wide_min=1.1255..1.145(sigma 0.0053), mu_hi_low_min=1.1188..1.1474(sigma 0.00825), s11_hi_hf_max=0.82405..0.84327(sigma 0.00578), s21_hi_db=10.399..11.868(sigma 0.469), mu_lo_min=2.2882..2.4259(sigma 0.0436), mu_lo_wide_min=1.1262..1.1458(sigma 0.00536), mu_lo_low_min=1.1188..1.1474(sigma 0.00825), s11_lo_hf_max=0.8233..0.84261(sigma 0.00581), s21_lo_db=2.3149..3.9879(sigma 0.508)
+row mu_high: met: 2.37323 (at least 1.1) at tt_wcs
+row mu_low: met: 2.401706 (at least 1.1) at tt_wcs
+row mu_high_wide: met: 1.132969 (at least 1.1) at tt_wcs
+row mu_low_wide: met: 1.133686 (at least 1.1) at tt_wcs
+row mu_high_below_band: met: 1.134668 (at least 1) at tt_wcs
+row mu_low_below_band: met: 1.134669 (at least 1) at tt_wcs
+row s11_hf_high: met: 0.8358812 (at most 0.9) at tt_wcs
+row s11_hf_low: met: 0.8351879 (at most 0.9) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner ss_bcs
-idd_sp_ma=1.6021, mu_hi_min=2.1952, mu_hi_wide_min=1.1794, mu_hi_low_min=1.1031, s11_hi_hf_max=0.74304, s21_hi_db=15.223, mu_lo_min=2.3383, mu_lo_wide_min=1.1809, mu_lo_low_min=1.1031, s11_lo_hf_max=0.74173, s21_lo_db=5.6067
-mismatch, 10 samples: idd_sp_ma=1.4735..1.7599(sigma 0.0995), mu_hi_min=2.0103..2.3905(sigma 0.114), mu_hi_wide_min=1.1687..1.1912(sigma 0.00677), mu_hi_low_min=1.0957..1.1103(sigma 0.00432), s11_hi_hf_max=0.7254..0.75269(sigma 0.00991), s21_hi_db=14.701..15.998(sigma 0.434), mu_lo_min=2.2335..2.4554(sigma 0.0687), mu_lo_wide_min=1.1701..1.1929(sigma 0.00687), mu_lo_low_min=1.0957..1.1103(sigma 0.00432), s11_lo_hf_max=0.73228..0.75146(sigma 0.00712), s21_lo_db=5.1512..6.3825(sigma 0.414)
-row mu_high: met: 2.195205 (at least 1.1) at ss_bcs
-row mu_low: met: 2.338252 (at least 1.1) at ss_bcs
-row mu_high_wide: met: 1.179416 (at least 1.1) at ss_bcs
-row mu_low_wide: met: 1.180899 (at least 1.1) at ss_bcs
-row mu_high_below_band: met: 1.103121 (at least 1) at ss_bcs
-row mu_low_below_band: met: 1.103121 (at least 1) at ss_bcs
-row s11_hf_high: met: 0.7430376 (at most 0.9) at ss_bcs
-row s11_hf_low: met: 0.7417284 (at most 0.9) at ss_bcs
+idd_sp_ma=1.6072, mu_hi_min=2.2938, mu_hi_wide_min=1.1764, mu_hi_low_min=1.1039, s11_hi_hf_max=0.80601, s21_hi_db=13.314, mu_lo_min=2.2957, mu_lo_wide_min=1.1778, mu_lo_low_min=1.1039, s11_lo_hf_max=0.80512, s21_lo_db=4.9708
+mismatch, 10 samples: idd_sp_ma=1.4695..1.7919(sigma 0.116), mu_hi_min=2.0104..2.4123(sigma 0.123), mu_hi_wide_min=1.1661..1.1925(sigma 0.0073), mu_hi_low_min=1.0911..1.1143(sigma 0.00672), s11_hi_hf_max=0.78912..0.81661(sigma 0.00827), s21_hi_db=12.546..14.121(sigma 0.497), mu_lo_min=2.0003..2.4259(sigma 0.132), mu_lo_wide_min=1.1674..1.1941(sigma 0.00741), mu_lo_low_min=1.0911..1.1143(sigma 0.00672), s11_lo_hf_max=0.78816..0.81577(sigma 0.00831), s21_lo_db=4.2738..5.8441(sigma 0.475)
+row mu_high: met: 2.293778 (at least 1.1) at ss_bcs
+row mu_low: met: 2.295673 (at least 1.1) at ss_bcs
+row mu_high_wide: met: 1.17638 (at least 1.1) at ss_bcs
+row mu_low_wide: met: 1.177779 (at least 1.1) at ss_bcs
+row mu_high_below_band: met: 1.103943 (at least 1) at ss_bcs
+row mu_low_below_band: met: 1.103943 (at least 1) at ss_bcs
+row s11_hf_high: met: 0.8060101 (at most 0.9) at ss_bcs
+row s11_hf_low: met: 0.805121 (at most 0.9) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml sp --corner ff_wcs
-idd_sp_ma=2.1313, mu_hi_min=2.3975, mu_hi_wide_min=1.1375, mu_hi_low_min=1.1308, s11_hi_hf_max=0.80798, s21_hi_db=12.21, mu_lo_min=2.4343, mu_lo_wide_min=1.1383, mu_lo_low_min=1.1308, s11_lo_hf_max=0.80707, s21_lo_db=3.4755
-mismatch, 10 samples: idd_sp_ma=1.9628..2.3431(sigma 0.133), mu_hi_min=2.3191..2.4513(sigma 0.0413), mu_hi_wide_min=1.1291..1.1464(sigma 0.00514), mu_hi_low_min=1.1217..1.1392(sigma 0.00521), s11_hi_hf_max=0.79636..0.81452(sigma 0.00647), s21_hi_db=11.709..12.839(sigma 0.423), mu_lo_min=2.3538..2.4928(sigma 0.0435), mu_lo_wide_min=1.1298..1.1473(sigma 0.00519), mu_lo_low_min=1.1217..1.1392(sigma 0.00521), s11_lo_hf_max=0.79537..0.81366(sigma 0.0065), s21_lo_db=3.0008..4.277(sigma 0.439)
-row mu_high: met: 2.397521 (at least 1.1) at ff_wcs
-row mu_low: met: 2.434347 (at least 1.1) at ff_wcs
-row mu_high_wide: met: 1.137517 (at least 1.1) at ff_wcs
-row mu_low_wide: met: 1.138281 (at least 1.1) at ff_wcs
-row mu_high_below_band: met: 1.130756 (at least 1) at ff_wcs
-row mu_low_below_band: met: 1.130756 (at least 1) at ff_wcs
-row s11_hf_high: met: 0.8079792 (at most 0.9) at ff_wcs
-row s11_hf_low: met: 0.8070684 (at most 0.9) at ff_wcs
+idd_sp_ma=2.1666, mu_hi_min=2.3874, mu_hi_wide_min=1.1352, mu_hi_low_min=1.1367, s11_hi_hf_max=0.83962, s21_hi_db=10.899, mu_lo_min=2.4201, mu_lo_wide_min=1.1359, mu_lo_low_min=1.1367, s11_lo_hf_max=0.83895, s21_lo_db=2.9051
+mismatch, 10 samples: idd_sp_ma=1.984..2.4095(sigma 0.154), mu_hi_min=2.2792..2.4163(sigma 0.0418), mu_hi_wide_min=1.1277..1.1472(sigma 0.00529), mu_hi_low_min=1.1209..1.1493(sigma 0.00821), s11_hi_hf_max=0.82839..0.84667(sigma 0.00551), s21_hi_db=10.239..11.676(sigma 0.461), mu_lo_min=2.3066..2.4458(sigma 0.0438), mu_lo_wide_min=1.1284..1.148(sigma 0.00535), mu_lo_low_min=1.1209..1.1493(sigma 0.00821), s11_lo_hf_max=0.82766..0.84604(sigma 0.00554), s21_lo_db=2.1635..3.8127(sigma 0.502)
+row mu_high: met: 2.387399 (at least 1.1) at ff_wcs
+row mu_low: met: 2.420125 (at least 1.1) at ff_wcs
+row mu_high_wide: met: 1.135223 (at least 1.1) at ff_wcs
+row mu_low_wide: met: 1.135945 (at least 1.1) at ff_wcs
+row mu_high_below_band: met: 1.136675 (at least 1) at ff_wcs
+row mu_low_below_band: met: 1.136675 (at least 1) at ff_wcs
+row s11_hf_high: met: 0.83962 (at most 0.9) at ff_wcs
+row s11_hf_low: met: 0.8389482 (at most 0.9) at ff_wcs
 ```
 
 ## Bench kick
@@ -470,70 +470,70 @@ row s11_hf_low: met: 0.8070684 (at most 0.9) at ff_wcs
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner slow_cold --at temp=105
-ring_05_mv=3.8563, decay_05_db=131.84, ring_1_mv=4.4583, decay_1_db=134.84, ring_2_mv=5.4581, decay_2_db=138.54
-row kick_bond_05: met: 131.8396 dB (at least 20) at slow_cold temp=105.0
-row kick_bond_1: met: 134.8402 dB (at least 20) at slow_cold temp=105.0
-row kick_bond_2: met: 138.5422 dB (at least 20) at slow_cold temp=105.0
+ring_05_mv=3.5162, decay_05_db=112, ring_1_mv=4.0883, decay_1_db=113.19, ring_2_mv=5.0028, decay_2_db=114.84
+row kick_bond_05: met: 111.9953 dB (at least 20) at slow_cold temp=105.0
+row kick_bond_1: met: 113.1864 dB (at least 20) at slow_cold temp=105.0
+row kick_bond_2: met: 114.8431 dB (at least 20) at slow_cold temp=105.0
 ```
 
 ### ff, 105 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner fast_hot --at vdd=1.35
-ring_05_mv=4.3447, decay_05_db=147.65, ring_1_mv=5.3532, decay_1_db=138.69, ring_2_mv=6.614, decay_2_db=139.47
-row kick_bond_05: met: 147.6466 dB (at least 20) at fast_hot vdd=1.35
-row kick_bond_1: met: 138.687 dB (at least 20) at fast_hot vdd=1.35
-row kick_bond_2: met: 139.4682 dB (at least 20) at fast_hot vdd=1.35
+ring_05_mv=4.0138, decay_05_db=109.41, ring_1_mv=4.8578, decay_1_db=109, ring_2_mv=5.8715, decay_2_db=109.09
+row kick_bond_05: met: 109.4109 dB (at least 20) at fast_hot vdd=1.35
+row kick_bond_1: met: 108.9973 dB (at least 20) at fast_hot vdd=1.35
+row kick_bond_2: met: 109.0906 dB (at least 20) at fast_hot vdd=1.35
 ```
 
 ### ff, -40 C, 1.65 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner fast_hot --at temp=-40
-ring_05_mv=4.4542, decay_05_db=126.95, ring_1_mv=5.5026, decay_1_db=127.79, ring_2_mv=6.7707, decay_2_db=130.24
-row kick_bond_05: met: 126.9483 dB (at least 20) at fast_hot temp=-40.0
-row kick_bond_1: met: 127.7921 dB (at least 20) at fast_hot temp=-40.0
-row kick_bond_2: met: 130.2421 dB (at least 20) at fast_hot temp=-40.0
+ring_05_mv=4.1495, decay_05_db=107.34, ring_1_mv=5.0437, decay_1_db=106.95, ring_2_mv=6.0856, decay_2_db=107.08
+row kick_bond_05: met: 107.3438 dB (at least 20) at fast_hot temp=-40.0
+row kick_bond_1: met: 106.952 dB (at least 20) at fast_hot temp=-40.0
+row kick_bond_2: met: 107.0827 dB (at least 20) at fast_hot temp=-40.0
 ```
 
 ### tt, 27 C, 1.5 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner tt_bcs
-ring_05_mv=4.3956, decay_05_db=137.4, ring_1_mv=5.424, decay_1_db=134.22, ring_2_mv=6.6911, decay_2_db=136.06
-row kick_bond_05: met: 137.3986 dB (at least 20) at tt_bcs
-row kick_bond_1: met: 134.2223 dB (at least 20) at tt_bcs
-row kick_bond_2: met: 136.0553 dB (at least 20) at tt_bcs
+ring_05_mv=4.0829, decay_05_db=108.67, ring_1_mv=4.9539, decay_1_db=108.39, ring_2_mv=5.9842, decay_2_db=108.52
+row kick_bond_05: met: 108.6684 dB (at least 20) at tt_bcs
+row kick_bond_1: met: 108.3945 dB (at least 20) at tt_bcs
+row kick_bond_2: met: 108.5229 dB (at least 20) at tt_bcs
 ```
 
 ### tt, 27 C, 1.5 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner tt_wcs
-ring_05_mv=3.9261, decay_05_db=148.67, ring_1_mv=4.5341, decay_1_db=144.02, ring_2_mv=5.5461, decay_2_db=142.17
-row kick_bond_05: met: 148.6744 dB (at least 20) at tt_wcs
-row kick_bond_1: met: 144.0168 dB (at least 20) at tt_wcs
-row kick_bond_2: met: 142.1657 dB (at least 20) at tt_wcs
+ring_05_mv=3.5859, decay_05_db=115.23, ring_1_mv=4.1607, decay_1_db=116.88, ring_2_mv=5.089, decay_2_db=119.49
+row kick_bond_05: met: 115.227 dB (at least 20) at tt_wcs
+row kick_bond_1: met: 116.8834 dB (at least 20) at tt_wcs
+row kick_bond_2: met: 119.4946 dB (at least 20) at tt_wcs
 ```
 
 ### ss, -40 C, 1.35 V, bcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner ss_bcs
-ring_05_mv=4.3588, decay_05_db=132.13, ring_1_mv=5.3926, decay_1_db=131.84, ring_2_mv=6.6552, decay_2_db=134.74
-row kick_bond_05: met: 132.1332 dB (at least 20) at ss_bcs
-row kick_bond_1: met: 131.845 dB (at least 20) at ss_bcs
-row kick_bond_2: met: 134.7381 dB (at least 20) at ss_bcs
+ring_05_mv=4.0551, decay_05_db=107.46, ring_1_mv=4.9361, decay_1_db=106.59, ring_2_mv=5.9725, decay_2_db=106.37
+row kick_bond_05: met: 107.4586 dB (at least 20) at ss_bcs
+row kick_bond_1: met: 106.5917 dB (at least 20) at ss_bcs
+row kick_bond_2: met: 106.3671 dB (at least 20) at ss_bcs
 ```
 
 ### ff, 105 C, 1.65 V, wcs passives
 
 ```
 $ signoff sim signoff/crossings/lna_crossings.toml kick --corner ff_wcs
-ring_05_mv=3.9371, decay_05_db=130.35, ring_1_mv=4.5468, decay_1_db=132.28, ring_2_mv=5.5617, decay_2_db=135.53
-row kick_bond_05: met: 130.3496 dB (at least 20) at ff_wcs
-row kick_bond_1: met: 132.2804 dB (at least 20) at ff_wcs
-row kick_bond_2: met: 135.5305 dB (at least 20) at ff_wcs
+ring_05_mv=3.5928, decay_05_db=117.66, ring_1_mv=4.1704, decay_1_db=119.55, ring_2_mv=5.1001, decay_2_db=121.83
+row kick_bond_05: met: 117.661 dB (at least 20) at ff_wcs
+row kick_bond_1: met: 119.5503 dB (at least 20) at ff_wcs
+row kick_bond_2: met: 121.8336 dB (at least 20) at ff_wcs
 ```
 
 ## Rows missed at a crossing
