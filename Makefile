@@ -8,7 +8,7 @@ CORE_GDS := build/gds/lna_core.gds
 ESD_GDS := build/gds/esd.gds
 GDS := $(CORE_GDS) $(ESD_GDS)
 OSDI := build/lna.osdi
-BENCHES := ac noise sp tran startup loop range_edges tones kick ref model ripple recovery brownout
+BENCHES := ac noise sp tran startup loop range_edges tones kick ref model esd ripple recovery brownout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches and configurations run side by side; each signoff call spreads
 # its own corners and samples over the cores it is given

@@ -108,16 +108,53 @@ def table(header, lines):
     return "\n".join(out) + "\n"
 
 
+def margin(row, value):
+    """How far a figure sits inside its limit; negative outside it."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise DatasheetError(f"row without a limit: {row.get('about', row)}")
+    return min(sides)
+
+
+def split_where(where):
+    """'fast_hot depth=0.9 edge=1e-8' -> ('fast_hot', 'depth=0.9 edge=1e-8').
+
+    A figure judged with `at` values carries them after its corner; a word
+    that is neither a corner's name nor name=value is an unparsed line.
+    """
+    corner, *rest = where.split()
+    for word in rest:
+        if not re.fullmatch(r"\w+=\S+", word):
+            raise DatasheetError(f"where {where!r}: {word!r} is not name=value")
+    return corner, " ".join(rest)
+
+
+def corner_cell(row, cases):
+    """One corner's cell: the figure, or the worst of the row's `at` cases."""
+    if not cases:
+        return "not run"
+    if len(cases) == 1:
+        return f"{cases[0][1]:.4g}"
+    case, value = min(cases, key=lambda item: margin(row, item[1]))
+    return f"{value:.4g} (worst of {len(cases)}, {case})"
+
+
 def rows_table(rows, values):
-    found = defaultdict(dict)
+    found = defaultdict(lambda: defaultdict(list))
     for value in values:
-        if "sample" not in value["where"]:
-            found[value["row"]][value["where"]] = float(value["value"])
+        if "sample" in value["where"]:
+            continue
+        corner, case = split_where(value["where"])
+        found[value["row"]][corner].append((case, float(value["value"])))
     lines = []
     for name, row in rows.items():
         if row.get("samples"):
             continue
-        cells = [f"{found[name][c]:.4g}" if c in found[name] else "not run" for c in CORNERS]
+        cells = [corner_cell(row, found[name][c]) for c in CORNERS]
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append([name, row.get("about", ""), limit_text(row), *cells,
                       source_text(name), kind])

@@ -109,3 +109,34 @@ def test_rows_table_says_not_run_where_a_row_has_no_figure():
     text = datasheet.rows_table(rows, values)
     assert text.count("not run") == 4
     assert text.count("18.5") == 2
+
+
+def test_rows_table_shows_the_worst_of_a_rows_at_cases():
+    rows = {"brownout_supply_current": {"max": 4, "unit": "mA", "about": "peak"},
+            "large_vb1_high": {"min": -10, "max": 10, "unit": "mV", "about": "shift"}}
+    values = [
+        {"row": "brownout_supply_current", "where": "tt depth=0 edge=1e-8", "value": "3.1"},
+        {"row": "brownout_supply_current", "where": "tt depth=0.9 edge=1e-7", "value": "3.6"},
+        {"row": "brownout_supply_current", "where": "fast_hot depth=0.9 edge=1e-8",
+         "value": "3.878"},
+        {"row": "large_vb1_high", "where": "fast_hot high=1", "value": "-0.04"},
+    ]
+    text = datasheet.rows_table(rows, values)
+    assert "3.6 (worst of 2, depth=0.9 edge=1e-7)" in text
+    assert "     - 3.878\n" in text
+    assert "     - -0.04\n" in text
+    assert text.count("not run") == 3
+
+
+def test_rows_table_takes_the_case_nearest_either_limit():
+    rows = {"large_vb1_high": {"min": -10, "max": 10, "unit": "mV", "about": "shift"}}
+    values = [{"row": "large_vb1_high", "where": f"tt high={i}", "value": v}
+              for i, v in enumerate(["2", "-7", "5"])]
+    assert "-7 (worst of 3, high=1)" in datasheet.rows_table(rows, values)
+
+
+def test_rows_table_refuses_a_where_it_cannot_read():
+    rows = {"gain_high": {"min": 12, "unit": "dB", "about": "gain"}}
+    values = [{"row": "gain_high", "where": "tt at pair 2", "value": "18"}]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rows_table(rows, values)

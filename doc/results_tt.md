@@ -8,36 +8,72 @@ the corner. Do not edit by hand.
 
 | Row | Where | Value | Unit | Netlist | From |
 |---|---|---|---|---|---|
-| gain_high | tt | 18.56 | dB | configured | extracted core |
-| gain_high_band | tt | 16.46 | dB | configured | extracted core |
-| gain_step | tt | 10.69 | dB | configured | extracted core |
-| s11_high | tt | -14.24 | dB | configured | extracted core |
-| s11_low | tt | -18.88 | dB | configured | extracted core |
-| rejection_5g8 | tt | 9.826 | dB | configured | extracted core |
-| kick_bond_05 | tt | 152.6 | dB | configured | extracted core |
-| kick_bond_1 | tt | 148.9 | dB | configured | extracted core |
-| kick_bond_2 | tt | 148.7 | dB | configured | extracted core |
-| large_vb1_high | tt | -0.08871 | mV | configured | extracted core |
-| large_vb1_low | tt | -0.1285 | mV | configured | extracted core |
-| large_q1_current | tt | 825 | uA | configured | extracted core |
-| range_settle_fall | tt | 3.327 | ns | configured | extracted core |
-| range_settle_rise | tt | 0.163 | ns | configured | extracted core |
-| bias_loop | tt | 85.09 | deg | configured | extracted core |
-| p1db_high | tt | -24.76 | dBm | configured | model |
-| p1db_low | tt | -14.38 | dBm | configured | model |
-| model_agreement | tt | 0.02483 | dB | configured | model |
-| p1db_fit | tt | 0.06316 | dB | configured | model |
-| nf | tt | 3.558 | dB | configured | extracted core |
-| nf_typical | tt | 3.558 | dB | configured | extracted core |
-| mu_high | tt | 2.41 |  | configured | extracted core |
-| mu_low | tt | 2.436 |  | configured | extracted core |
-| mu_high_wide | tt | 1.155 |  | configured | extracted core |
-| mu_low_wide | tt | 1.156 |  | configured | extracted core |
-| mu_high_below_band | tt | 1.117 |  | configured | extracted core |
-| mu_low_below_band | tt | 1.117 |  | configured | extracted core |
-| s11_hf_high | tt | 0.7788 |  | configured | extracted core |
-| s11_hf_low | tt | 0.7777 |  | configured | extracted core |
-| supply_current | tt | 1.866 | mA | configured | extracted core |
-| startup | tt | 213.3 | uA | configured | extracted core |
-| function_typical | tt | 18.52 | dB | configured | extracted core |
-| function | tt | 18.52 | dB | configured | extracted core |
+| gain_high | tt | 17.9 | dB | configured | extracted core |
+| gain_high_band | tt | 15.82 | dB | configured | extracted core |
+| gain_step | tt | 10.28 | dB | configured | extracted core |
+| s11_high | tt | -12.74 | dB | configured | extracted core |
+| s11_low | tt | -17.37 | dB | configured | extracted core |
+| rejection_5g8 | tt | 10.5 | dB | configured | extracted core |
+| brownout_supply_current | tt depth=0 edge=1e-08 length=1e-07 | 3.016 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0 edge=1e-08 length=1e-06 | 3.265 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0 edge=1e-07 length=1e-07 | 3.059 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0 edge=1e-07 length=1e-06 | 3.264 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0.9 edge=1e-08 length=1e-07 | 2.855 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0.9 edge=1e-08 length=1e-06 | 2.872 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0.9 edge=1e-07 length=1e-07 | 2.095 | mA | configured | extracted core |
+| brownout_supply_current | tt depth=0.9 edge=1e-07 length=1e-06 | 2.096 | mA | configured | extracted core |
+| brownout_recovery | tt depth=0 edge=1e-08 length=1e-07 | 5.969e-08 | % | configured | extracted core |
+| brownout_recovery | tt depth=0 edge=1e-08 length=1e-06 | -5.27e-07 | % | configured | extracted core |
+| brownout_recovery | tt depth=0 edge=1e-07 length=1e-07 | 5.027e-06 | % | configured | extracted core |
+| brownout_recovery | tt depth=0 edge=1e-07 length=1e-06 | 4.543e-06 | % | configured | extracted core |
+| brownout_recovery | tt depth=0.9 edge=1e-08 length=1e-07 | 4.459e-07 | % | configured | extracted core |
+| brownout_recovery | tt depth=0.9 edge=1e-08 length=1e-06 | 2.446e-07 | % | configured | extracted core |
+| brownout_recovery | tt depth=0.9 edge=1e-07 length=1e-07 | 4.863e-06 | % | configured | extracted core |
+| brownout_recovery | tt depth=0.9 edge=1e-07 length=1e-06 | 4.636e-06 | % | configured | extracted core |
+| esd_rfin_q1_vbe | tt pair=1 | 1.476 | V | configured | extracted core |
+| esd_rfin_q1_vbe | tt pair=2 | 1.352 | V | configured | extracted core |
+| esd_rfin_q1_vcb | tt pair=1 | 0.9525 | V | configured | extracted core |
+| esd_rfin_q1_vcb | tt pair=2 | 1.877 | V | configured | extracted core |
+| esd_rfin_gates | tt pair=1 | 0.906 | V | configured | extracted core |
+| esd_rfin_gates | tt pair=2 | 2.324 | V | configured | extracted core |
+| esd_rfin_vdd | tt pair=1 | 0.5767 | V | configured | extracted core |
+| esd_rfin_vdd | tt pair=2 | 2.324 | V | configured | extracted core |
+| esd_rfin_diode_gnd | tt pair=1 | 1.228 | V | configured | extracted core |
+| esd_rfin_diode_gnd | tt pair=2 | 1.116 | V | configured | extracted core |
+| esd_rfin_diode_vdd | tt pair=1 | 0.6088 | V | configured | extracted core |
+| esd_rfin_diode_vdd | tt pair=2 | 3.501 | V | configured | extracted core |
+| esd_vdd_clamp | tt pair=3 | 2.334 | V | configured | extracted core |
+| esd_vdd_gates | tt pair=3 | 2.334 | V | configured | extracted core |
+| esd_vdd_q1_vcb | tt pair=3 | 2.284 | V | configured | extracted core |
+| esd_q1_current | tt pair=1 | 7.512 | mA | configured | extracted core |
+| esd_q1_current | tt pair=2 | 11.79 | mA | configured | extracted core |
+| esd_q1_current | tt pair=3 | 0.78 | mA | configured | extracted core |
+| kick_bond_05 | tt | 111.8 | dB | configured | extracted core |
+| kick_bond_1 | tt | 109.7 | dB | configured | extracted core |
+| kick_bond_2 | tt | 109.4 | dB | configured | extracted core |
+| bias_loop | tt | 75.58 | deg | configured | extracted core |
+| p1db_high | tt | -23.72 | dBm | configured | model |
+| p1db_low | tt | -13.81 | dBm | configured | model |
+| model_agreement | tt | 0.02065 | dB | configured | model |
+| p1db_fit | tt | 0.0454 | dB | configured | model |
+| nf | tt | 3.769 | dB | configured | extracted core |
+| nf_typical | tt | 3.769 | dB | configured | extracted core |
+| range_settle_fall | tt | 11.9 | ns | configured | extracted core |
+| range_settle_rise | tt | 3.673 | ns | configured | extracted core |
+| overload_recovery | tt | 0.1143 | dB | configured | extracted core |
+| supply_ripple | tt | -0.495 | dB | configured | extracted core |
+| mu_high | tt | 2.399 |  | configured | extracted core |
+| mu_low | tt | 2.419 |  | configured | extracted core |
+| mu_high_wide | tt | 1.152 |  | configured | extracted core |
+| mu_low_wide | tt | 1.153 |  | configured | extracted core |
+| mu_high_below_band | tt | 1.119 |  | configured | extracted core |
+| mu_low_below_band | tt | 1.119 |  | configured | extracted core |
+| s11_hf_high | tt | 0.8245 |  | configured | extracted core |
+| s11_hf_low | tt | 0.8237 |  | configured | extracted core |
+| supply_current | tt | 1.886 | mA | configured | extracted core |
+| startup | tt | 236.2 | uA | configured | extracted core |
+| large_vb1_high | tt high=1 | -0.5359 | mV | configured | extracted core |
+| large_vb1_low | tt high=0 | -0.7274 | mV | configured | extracted core |
+| large_q1_current | tt high=0 | 935.2 | uA | configured | extracted core |
+| function_typical | tt | 17.88 | dB | configured | extracted core |
+| function | tt | 17.88 | dB | configured | extracted core |
