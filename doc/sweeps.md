@@ -12,8 +12,8 @@ both ranges, transistors and model side by side (plot: doc/plots/compression_tt.
 
 | Range | P1dB, transistors, sweep (dBm) | P1dB, transistors, bisection (dBm) | P1dB, model, sweep (dBm) |
 |---|---|---|---|
-| high | -24.85 | -24.82 | -24.77 |
-| low | -14.46 | -14.40 | -14.47 |
+| high | -23.95 | -23.76 | -23.83 |
+| low | -13.92 | -13.84 | -13.94 |
 
 ## Model sweeps at each corner
 
@@ -23,12 +23,12 @@ Runs: `signoff sim signoff/sweeps/lna_sweeps.toml sweep_model --corner CORNER --
 
 | Corner | Range | P1dB, model (dBm) | P1dB, transistors, bisection (dBm) | IIP3, model (dBm) |
 |---|---|---|---|---|
-| tt | high | -24.76 | -24.82 | -15.74 |
-| tt | low | -14.39 | -14.40 | -5.37 |
-| slow_cold | high | -26.75 | -26.91 | -17.70 |
-| slow_cold | low | -16.96 | -17.00 | -7.97 |
-| fast_hot | high | -21.97 | -21.94 | -12.98 |
-| fast_hot | low | -11.66 | -11.67 | -2.65 |
+| tt | high | -23.72 | -23.76 | -14.71 |
+| tt | low | -13.82 | -13.84 | -4.81 |
+| slow_cold | high | -25.64 | -25.77 | -16.60 |
+| slow_cold | low | -16.43 | -16.46 | -7.42 |
+| fast_hot | high | -21.04 | -20.99 | -12.05 |
+| fast_hot | low | -11.13 | -11.14 | -2.12 |
 
 The model's IIP3 is that of its tanh, 9 dB above its own P1dB, because only the knee is fitted to
 the transistors. No two-tone run of the transistors was made, so for the transistors it is an
@@ -38,45 +38,45 @@ estimate. Beyond P1dB the transistors compress faster than the tanh (plot).
 
 | Corner | Range | Level a tone (dBm) | IIP3 (dBm) |
 |---|---|---|---|
-| tt | high | -50 | -15.77 |
-| tt | high | -45 | -15.76 |
-| tt | high | -40 | -15.74 |
-| tt | high | -35 | -15.62 |
-| tt | high | -30 | -15.24 |
-| tt | high | -25 | -14.27 |
-| tt | high | -20 | -12.22 |
-| tt | low | -50 | -5.37 |
-| tt | low | -45 | -5.37 |
-| tt | low | -40 | -5.37 |
-| tt | low | -35 | -5.37 |
-| tt | low | -30 | -5.36 |
-| tt | low | -25 | -5.24 |
-| tt | low | -20 | -4.90 |
-| slow_cold | high | -50 | -17.76 |
-| slow_cold | high | -45 | -17.76 |
-| slow_cold | high | -40 | -17.70 |
-| slow_cold | high | -35 | -17.51 |
-| slow_cold | high | -30 | -16.95 |
-| slow_cold | high | -25 | -15.60 |
-| slow_cold | high | -20 | -13.04 |
-| slow_cold | low | -50 | -7.96 |
-| slow_cold | low | -45 | -7.96 |
-| slow_cold | low | -40 | -7.97 |
-| slow_cold | low | -35 | -7.97 |
-| slow_cold | low | -30 | -7.91 |
-| slow_cold | low | -25 | -7.70 |
-| slow_cold | low | -20 | -7.12 |
-| fast_hot | high | -50 | -12.98 |
-| fast_hot | high | -45 | -12.98 |
-| fast_hot | high | -40 | -12.98 |
-| fast_hot | high | -35 | -12.92 |
-| fast_hot | high | -30 | -12.71 |
-| fast_hot | high | -25 | -12.13 |
-| fast_hot | high | -20 | -10.73 |
-| fast_hot | low | -50 | -2.66 |
-| fast_hot | low | -45 | -2.65 |
-| fast_hot | low | -40 | -2.65 |
-| fast_hot | low | -35 | -2.65 |
-| fast_hot | low | -30 | -2.66 |
-| fast_hot | low | -25 | -2.60 |
-| fast_hot | low | -20 | -2.40 |
+| tt | high | -50 | -14.73 |
+| tt | high | -45 | -14.72 |
+| tt | high | -40 | -14.71 |
+| tt | high | -35 | -14.61 |
+| tt | high | -30 | -14.31 |
+| tt | high | -25 | -13.50 |
+| tt | high | -20 | -11.71 |
+| tt | low | -50 | -4.81 |
+| tt | low | -45 | -4.81 |
+| tt | low | -40 | -4.81 |
+| tt | low | -35 | -4.81 |
+| tt | low | -30 | -4.80 |
+| tt | low | -25 | -4.70 |
+| tt | low | -20 | -4.39 |
+| slow_cold | high | -50 | -16.64 |
+| slow_cold | high | -45 | -16.63 |
+| slow_cold | high | -40 | -16.60 |
+| slow_cold | high | -35 | -16.45 |
+| slow_cold | high | -30 | -16.00 |
+| slow_cold | high | -25 | -14.88 |
+| slow_cold | high | -20 | -12.61 |
+| slow_cold | low | -50 | -7.42 |
+| slow_cold | low | -45 | -7.42 |
+| slow_cold | low | -40 | -7.42 |
+| slow_cold | low | -35 | -7.42 |
+| slow_cold | low | -30 | -7.37 |
+| slow_cold | low | -25 | -7.19 |
+| slow_cold | low | -20 | -6.67 |
+| fast_hot | high | -50 | -12.05 |
+| fast_hot | high | -45 | -12.05 |
+| fast_hot | high | -40 | -12.05 |
+| fast_hot | high | -35 | -12.00 |
+| fast_hot | high | -30 | -11.83 |
+| fast_hot | high | -25 | -11.35 |
+| fast_hot | high | -20 | -10.15 |
+| fast_hot | low | -50 | -2.13 |
+| fast_hot | low | -45 | -2.12 |
+| fast_hot | low | -40 | -2.12 |
+| fast_hot | low | -35 | -2.13 |
+| fast_hot | low | -30 | -2.13 |
+| fast_hot | low | -25 | -2.08 |
+| fast_hot | low | -20 | -1.91 |
