@@ -499,3 +499,9 @@ range's own idle value). A 3 or 4 ps maximum step would have halved the run but 
 by 2.5 or 5 %, so the 2 ps step stays. The ESD bench runs one pin pair a run, both signs, in 110 to
 138 s. Figures before and after the first split agreed (settling, VB1 shift and Q1's current to the
 printed digit, the ESD rows within 0.04 mV, on the circuit before this change).
+
+On the final circuit, the clean-clone ``.ci/run`` of 74b9daf (empty HOME, 8 cores, three
+configurations side by side) took 912 s: 60 s of tests, then the lna sign-off's spec in 408 s and
+its five faults in 418 s. The longest single runs were the two tones runs at fast_hot (229 and
+236 s); each ESD pin pair ran in at most 61 s and each range_edges corner in 113 to 130 s (run
+folders' file times of that run).

@@ -530,11 +530,15 @@ version belong to its own work.
        differed from a fresh fit by more than 1 % (rout 27.1 against 36.1 ohm), and the datasheet
        had no ESD row, ESD level or VTANK pin.
      - wrong view
-     - Every view regenerated on the final circuit (cards, README table, datasheet, crossings,
-       sweeps, Touchstone files). ``make views`` compares the committed cards (each parameter within
-       1 %) and the README's table (at its printed digits) with the sign-off run's own.
+     - Every committed view regenerated on the final circuit (cards, README table, datasheet
+       tables and plots, crossings, sweeps, ``doc/results_tt.md``); the Touchstone files are not
+       committed, ``make touchstone`` writes them from the circuit as it is. The datasheet's table
+       generator printed 'not run' for rows judged with at values; it now shows the worst of their
+       cases. ``make views`` compares the committed cards (each parameter within 1 %) and the
+       README's table (at its printed digits) with the sign-off run's own.
      - ``make views``, run by ``make test`` after the sign-off runs; its known-answer tests in
-       ``tests/test_views.py``.
+       ``tests/test_views.py``; the at cases of the datasheet's table in
+       ``tests/test_datasheet.py``.
    * - K2
      - A -2 kV zap into RFIN against VDD turned Q1 on with its collector on the clamped supply: 0.09
        to 0.12 A (11 to 15 mA a unit) at 1.6 to 2.0 V, beyond the current where the model holds.
@@ -558,7 +562,9 @@ version belong to its own work.
      - blocks CI
      - The cause was the Sparse solver's pivot order at fast_hot; the decks use KLU. The large bench
        is split into range_edges (every corner) and tones (fast_hot), and the ESD bench runs one pin
-       pair a run. The tones run still takes 9 to 12 minutes.
+       pair a run. In the clean-clone ``.ci/run`` of 74b9daf (empty HOME) the longest single run
+       was a tones run at fast_hot, 236 s; the ESD runs took at most 61 s, the lna sign-off's spec
+       408 s and its faults 418 s, and ``.ci/run`` printed 912 s.
      - ``.ci/run``'s printed time; the run times in the design notes.
    * - L5
      - ``layout/lna_core.py`` drew every block in 1,300 lines, so a second core could not place the
