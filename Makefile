@@ -6,7 +6,8 @@ PYTHON := .venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/gds/lna_core.gds
 ESD_GDS := build/gds/esd.gds
-GDS := $(CORE_GDS) $(ESD_GDS)
+HPF_GDS := build/gds/hpf.gds
+GDS := $(CORE_GDS) $(ESD_GDS) $(HPF_GDS)
 OSDI := build/lna.osdi
 BENCHES := ac noise sp tran startup loop range_edges tones kick ref model esd ripple recovery brownout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -29,7 +30,7 @@ all: model results
 gds: $(GDS)
 
 # lna_core.py places and wires the blocks, which are drawn by a file each
-$(CORE_GDS): $(filter-out layout/esd.py,$(wildcard layout/*.py)) $(wildcard circuit/*.spice)
+$(CORE_GDS): $(filter-out layout/esd.py layout/hpf.py,$(wildcard layout/*.py)) $(wildcard circuit/*.spice)
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(CURDIR)/build/tmp/gds $(KLAYOUT_PYTHON) layout/lna_core.py $@ doc/lna_core_layout.png
 
@@ -37,6 +38,11 @@ $(CORE_GDS): $(filter-out layout/esd.py,$(wildcard layout/*.py)) $(wildcard circ
 $(ESD_GDS): layout/esd.py layout/draw.py circuit/esd.spice
 	mkdir -p build/gds build/tmp/esd
 	TMPDIR=$(CURDIR)/build/tmp/esd $(KLAYOUT_PYTHON) layout/esd.py $@ doc/esd_layout.png
+
+# hpf.py reads the MIMs' sizes from the schematic
+$(HPF_GDS): layout/hpf.py layout/draw.py circuit/hpf.spice
+	mkdir -p build/gds build/tmp/hpf
+	TMPDIR=$(CURDIR)/build/tmp/hpf $(KLAYOUT_PYTHON) layout/hpf.py $@ doc/hpf_layout.png
 
 # behavioural model; the model bench compiles its own copy in its run folder
 model: $(OSDI)
@@ -72,13 +78,15 @@ test: pytest signoff
 	$(MAKE) --no-print-directory views
 
 # the committed model cards within 1 % of the run's fit at each corner, and
-# the README's results table equal to the run's own at its printed digits
+# the README's results table equal to the runs' own at its printed digits,
+# lna_hpf's columns to lna_hpf's run
 views: .venv/stamp
-	$(PYTHON) -m lnameas.views check build/signoff/lna model README.md
+	$(PYTHON) -m lnameas.views check build/signoff/lna model README.md build/signoff/lna_hpf
 
-# outside CI: the README's results table from the last sign-off run
+# outside CI: the README's results table from the last sign-off runs
 readme-table: .venv/stamp
-	$(PYTHON) -m lnameas.views write-readme README.md build/signoff/lna/spec/table.md
+	$(PYTHON) -m lnameas.views write-readme README.md build/signoff/lna/spec/table.md \
+	    build/signoff/lna_hpf/spec/table.md
 
 # outside CI: every block's shortest bench at the crossings of the ranges
 crossings: .venv/stamp $(GDS)

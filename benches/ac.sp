@@ -3,11 +3,18 @@
 .include circuit/lna_core.spice
 .include circuit/coils.spice
 .include circuit/lna.spice
+.include circuit/lna_hpf.spice
 .include benches/sampler_load.spice
 .include benches/supply.spice
 
 XSUP vdd_pin 0 supply
+* the configuration's top cell, chosen by view_hpf from its view file; a
+* missing view_hpf stops ngspice, and any other value leaves no amplifier
+.if (view_hpf == 1)
+XLNA rfin rfout vdd_pin 0 range lna_hpf
+.elseif (view_hpf == 0)
 XLNA rfin rfout vdd_pin 0 range lna
+.endif
 XLOAD rfout 0 sampler_load
 
 * antenna, 1 V EMF through 50 ohm
@@ -35,5 +42,9 @@ write ac_lo.raw v(rfin) v(rfout)
 alter VRANGE dc=$&range_high
 ac lin 313 0.5e9 20e9
 write ac_hi_again.raw v(rfin) v(rfout)
+
+* high range on the WLAN and ISM bands, 25 MHz steps
+ac lin 141 2.4e9 5.9e9
+write ac_stop.raw v(rfin) v(rfout)
 .endc
 .end

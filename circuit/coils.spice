@@ -31,3 +31,21 @@ LX3 l3_skin l3_dc 1.3902n
 R3 l3_dc VTANK 1.3
 
 .ends coils
+
+* Coils of the front trap filter, the same model, Q = 10 at 7.875 GHz
+
+.subckt hpf_coils RFIN OUT TRAP GND
+
+* series trap coil, 0.35 nH, 0.23 ohm DC
+LF1 RFIN lf1_skin 0.3461n
+RXF1 lf1_skin lf1_dc 1.526
+LXF1 lf1_skin lf1_dc 0.2428n
+RF1 lf1_dc OUT 0.23
+
+* shunt trap coil, 8 nH, 5.2 ohm DC
+LF2 RFIN lf2_skin 7.9118n
+RXF2 lf2_skin lf2_dc 34.93
+LXF2 lf2_skin lf2_dc 5.5593n
+RF2 lf2_dc TRAP 5.2
+
+.ends hpf_coils

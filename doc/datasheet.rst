@@ -257,6 +257,62 @@ the -2 kV zap into RFIN against VDD Q1's VCE reaches 2.6 V at a few milliamperes
 held near GND. RANGE and RFOUT are not protected: they stay on the die, driven by the sensor's
 logic and driving the sampler.
 
+Front-filtered view, lna_hpf
+----------------------------
+
+lna suits a sensor with no strong 5 GHz transmitter nearby. Where a WLAN radio shares the device,
+``lna_hpf`` (``circuit/lna_hpf.spice``) puts a trap filter between the antenna pad and lna, so
+that a blocker at 5.8 GHz reaches Q1 about 8 dB weaker. It has the same five pins as lna, and RFIN
+is the antenna pad. The pad diodes and the clamp stay on lna's side of the series coil.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Between
+     - Job
+   * - LF1
+     - 0.35 nH, Q = 10 at 7.875 GHz, 0.23 ohm DC
+     - RFIN and lna's input
+     - series trap coil
+   * - XCS
+     - 2.15 pF MIM (37.9 x 37.9 um)
+     - across LF1
+     - series trap, open near 5.8 GHz
+   * - LF2
+     - 8 nH, Q = 10 at 7.875 GHz, 5.2 ohm DC
+     - RFIN and the trap node
+     - shunt trap coil
+   * - XCP
+     - 97 fF MIM (8.06 x 8.06 um)
+     - trap node and GND
+     - shunt trap, a short near 5.7 GHz
+
+In band the series trap is a capacitor of about -j20 ohm and the shunt trap an inductor, and the
+two form an L match, so the input stays matched without a retuning coil. The MIMs are the drawn
+cell ``hpf`` (``layout/hpf.py``, 56 x 39 um, its own configuration ``signoff/hpf.toml`` with DRC,
+LVS and one row). The coils are lumped models in ``circuit/coils.spice`` (``hpf_coils``), drawn by
+the integrator like lna's. The MIMs move by 10 % over the passive corners, so each notch moves by
+about 5 %: down at slow_cold and up at fast_hot. The rejection rows take the gain from the
+source's EMF, since a shunt notch at the pad would read nothing from V(RFIN). lna_hpf has no
+behavioural model: its P1dB rows come from the transistors' own bisection.
+
+.. image:: plots/rejection_hpf.png
+
+.. image:: plots/nf_hpf.png
+
+.. include:: datasheet_hpf_tables.rst
+
+The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At the ss, 105 C, 1.35 V crossing, where lna
+alone reads 4.87 dB, the chain misses the specification's 5 dB (row nf_hot_crossing). With coils of
+Q = 10 and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot
+(design notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt
+(by 0.03 dB) and slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the wanted output
+stays within 1 dB, where lna alone loses 4.6 dB (tt) and 7.6 dB (slow_cold) (``signoff sim
+signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12``, extracted). Q1's mean
+current still rises steeply under the blocker in both views, as the blocker table shows.
+
 Views for system simulation
 ---------------------------
 
@@ -323,5 +379,6 @@ Open items
 ----------
 
 The stretch row rejection_5g8 (10 dB below the in-band gain at 5.8 GHz) is missed at slow_cold and
-fast_hot: see its figures in the table. It gates nothing. The list of open items at any time is ``signoff/pending``, which
+fast_hot: see its figures in the table. It gates nothing. lna_hpf misses its rows rejection_5g8,
+rejection_wlan and nf_hot_crossing. The list of open items at any time is ``signoff/pending``, which
 CI prints.

@@ -273,8 +273,105 @@ signoff/lna.toml ac noise sp --corner tt,slow_cold,fast_hot --samples 0``) the r
 11.10 dB at tt (0.9 dB from its upper limit, was 1.3 dB) and S11 of the high range rose to
 -12.4 dB at fast_hot (was -13.1 dB). Binding rows lost margin and slow_cold still missed by 1.7 dB,
 so the change was not kept. At slow_cold the wcs MIMs pull the tank's centre down, and the lower
-band edge, not the peak, sets the rejection there. A series trap at 5.8 GHz would need a fourth
-coil, a change of the architecture that this stage does not make.
+band edge, not the peak, sets the rejection there.
+
+The second recorded attempt put a series trap from C1 to VTANK: a 9 nH coil (Q = 10 at 7.875 GHz,
+5.9 ohm DC, the model of the other coils) and a MIM, drawn in the gain stage with a new core pin
+for the tap between them, so that the trap's in-band loss took the place of the de-Q rppd. Each
+variant was drawn (DRC and LVS of lna_core clean) and run on the extracted core with ``signoff sim
+signoff/lna.toml ac``, ``noise`` and ``sp`` at the three corners, in a separate work tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Least in-band gain (dB)
+     - Step (dB)
+     - S11 high (dB)
+     - NF (dB)
+     - rejection_5g8 (dB)
+   * - Signed-off circuit
+     - 15.82 / 13.53 / 15.45
+     - 10.28 / 9.66 / 9.99
+     - -12.74 / -13.79 / -11.74
+     - 3.77 / 3.46 / 4.13
+     - 10.50 / 8.61 / 9.73
+   * - 85 fF trap in place of XRDQ
+     - 9.23 / 9.74 / 8.76
+     - 5.63 / 7.56 / 4.08
+     - -7.56 / -7.96 / -9.43
+     - 3.60 / 3.17 / 4.08
+     - 12.70 / 12.83 / 12.69
+   * - Same, tank MIM 112 fF, XRSH 281 ohm
+     - 14.21 / 12.23 / 12.56
+     - 11.04 / 9.45 / 9.08
+     - -10.88 / -12.23 / -9.65
+     - 3.44 / 3.20 / 3.80
+     - 16.64 / 14.01 / 15.73
+   * - 102 fF trap, XRDQ 2.5 kohm, tank MIM 105 fF, XRSH 197 ohm
+     - 13.69 / 12.59 / 12.50
+     - 10.97 / 10.17 / 9.55
+     - -11.92 / -13.14 / -10.80
+     - 3.66 / 3.37 / 4.04
+     - 14.37 / 12.99 / 13.76
+
+Figures are tt / slow_cold / fast_hot. The trap's reactance slope raises the tank's loaded Q, so the
+band centre's spread over the corners reaches the band edges and the step. The best variant met the
+stretch row and every binding row, but it lost 1.0 dB of margin on the least in-band gain, 0.9 dB
+on S11, 0.6 dB on the step and 0.7 dB on the step over mismatch (10 samples a corner: 8.74 dB at
+fast_hot), and one mismatch sample's least in-band gain fell to 9.68 dB at fast_hot. The 9 nH coil
+would also be the largest on the chip. The trap was not kept, and lna stays as signed off. The
+rejection at 5.8 GHz is the front filter's job (below).
+
+The front filter of lna_hpf
+---------------------------
+
+lna_hpf puts two traps between the antenna pad and lna's input. A series trap (LF1 0.35 nH in
+parallel with a 2.15 pF MIM) is open near 5.8 GHz, and a shunt trap (LF2 8 nH in series with a
+97 fF MIM to GND) shorts the pad near 5.7 GHz. In band the series trap is a capacitor of about
+-j20 ohm and the shunt trap an inductor, and the two form an L match, so no retuning coil is needed
+(a common-base input's own shunt parts cannot tune out a series capacitance, design review H2). The
+pad diodes and clamp stay in lna, behind LF1, which carries a zap's current with 0.23 ohm.
+
+The noise figure leaves the filter very little. A loss ahead of the LNA multiplies its noise factor,
+lna alone reads 4.13 dB at fast_hot, and a coil of Q = 10 costs about 0.1 dB of NF for every
+500 ohm of its parallel loss at 105 C. The MIMs spread by 10 % over the passive corners, so each
+notch moves by 5 %: down at slow_cold, where 5.8 GHz loses rejection, and up at fast_hot, where
+5.15 GHz does. The attempts, each on the extracted lna core at the three corners (tt / slow_cold /
+fast_hot):
+
+1. A shunt trap (2 nH, notch at 5.5 to 5.7 GHz) with a shunt MIM that cancels its inductance in band:
+   18.6 to 20.8 dB at 5.8 GHz, but 4.63 to 4.75 dB of NF at tt and 5.06 to 5.19 dB at fast_hot; 4 nH
+   gave 15.5 to 17.4 dB for 4.61 to 4.68 dB at fast_hot. Scratch decks built from the ac and noise
+   benches' own netlists, run at tt and fast_hot only, with ideal capacitors.
+2. A series parallel-LC trap (0.3 or 0.5 nH, 5.5 GHz) with a series coil that tunes out its in-band
+   capacitance: 13.2 to 15.5 dB at 5.8 GHz for 4.35 to 4.50 dB of NF at fast_hot. The same scratch
+   decks, tt and fast_hot.
+3. Series and shunt traps as an L match, LF1 0.5 nH at 5.6 GHz and LF2 5 nH at 5.5 GHz, drawn:
+   rejection at 5.8 GHz 21.3 / 15.3 / 26.0 dB, on 5.15 to 5.5 GHz 25.1 / 21.9 / 21.0 dB, NF 4.47 /
+   3.97 / 5.14 dB (``signoff sim signoff/lna_hpf.toml ac`` and ``noise``). The NF misses at fast_hot.
+4. The same with the values retuned for the NF, from a grid over 135 points (coils 0.35 to 0.6 nH
+   and 4 to 8 nH, notches 5.2 to 6.2 GHz, MIM corners included): LF1 0.35 nH at 5.8 GHz and LF2 8 nH
+   at 5.7 GHz. This is the circuit. Rejection at 5.8 GHz 19.97 / 14.84 / 21.23 dB, on 5.15 to
+   5.5 GHz 19.63 / 20.40 / 17.25 dB, on 2.4 to 2.5 GHz 32.4 / 31.5 / 32.0 dB, NF 4.27 / 3.81 /
+   4.87 dB (``signoff run signoff/lna_hpf.toml``). Over
+   the grid no point held both rejection rows at every corner, and none reached more than 18.1 dB at
+   the worst corner even at 5.6 dB of NF.
+
+5. A wider search over 23 topologies of one to three coils (shunt traps at the pad and at lna's
+   input, series traps, high-pass T sections, in-band series resonators, MIM-coupled tanks), on a
+   linear model of the extracted lna at each corner that matched ngspice to 0.01 dB, with its
+   best points run again in the scratch decks (96 ngspice runs). At NF <= 4.95 dB at every
+   corner the best worst-corner rejection was 17.1 dB (a series trap with a shunt trap at lna's
+   input, 4.94 dB at fast_hot). Holding both rejection rows took 5.26 dB of NF at fast_hot (three
+   traps). With Q = 15 coils the two-coil filter would reach 20.6 dB at 4.95 dB (model only). The
+   two-coil point trades 0.07 dB of the NF's margin for 2.3 dB of rejection at slow_cold and no
+   more on 5.15 to 5.5 GHz, so the circuit keeps attempt 4.
+
+The NF is a row of the specification and the rejection rows are the project's own, so the filter
+keeps the NF, and the two rejection rows stay pending with these records. What would close them is a
+lower NF of lna itself (its de-Q rppd gives 19 % of the output noise and its coils 33 %), coils of a
+higher Q than the models' 10, or MIMs that track each other closer than the corners allow.
 
 Coil DC resistance and the ESD zap
 ----------------------------------
@@ -505,3 +602,24 @@ configurations side by side) took 912 s: 60 s of tests, then the lna sign-off's 
 its five faults in 418 s. The longest single runs were the two tones runs at fast_hot (229 and
 236 s); each ESD pin pair ran in at most 61 s and each range_edges corner in 113 to 130 s (run
 folders' file times of that run).
+
+Benches shared by lna and lna_hpf
+---------------------------------
+
+The ac, noise, sp, kick, startup and blocker decks serve both views. ngspice expands subcircuits
+before it evaluates ``.if``, so a deck includes both top cells and picks one with ``.if`` on
+view_hpf, which each configuration sets in a one-line file of its spice include list
+(``benches/view_lna.spice``, ``benches/view_lna_hpf.spice``). The selection has no default
+branch: a view file that was left out stops ngspice on the undefined parameter, and any other value
+leaves the deck without an amplifier (design review F6). lna_hpf keeps lna's instance names
+(XCORE, XESD, XCOILS), so probes such as Q1's current through L1 read the same path in both views.
+A first try that let the configuration's include file define the deck's top subcircuit failed:
+signoff resolves the cells that a bench needs from the deck's own text, found none, and ngspice
+stopped on the unknown lna_core.
+
+The blocker bench runs 60 ns twice at a 2 ps step (about 1.5 minutes a run at tt on the extracted
+core, 3 minutes a corner). Its wanted tone rose by 0.79 dB at tt and 0.30 dB at slow_cold under a
+-20 dBm blocker on lna. At -12 dBm lna loses 4.6 and 7.6 dB, and lna_hpf stays within 1 dB
+(``signoff sim signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12`` and the
+lna_hpf row). Q1's mean current still rises under the blocker, from 166 to 604 uA at slow_cold on
+lna_hpf at -12 dBm, which the row does not limit.

@@ -616,3 +616,143 @@ Checked and found sound in that review: headroom at slow_cold (VTANK about 1.26 
 -24 dB), every zap pair and sign by hand, and the XMPD and XMP pair's mismatch, which the loop
 absorbs. Not checked by it: pulse heating of the 330 ohm rppd in a zap, VDD's overshoot before the
 clamp turns on, and RANGE and RFOUT in zaps.
+
+Review of the plan for the front filter
+---------------------------------------
+
+The plan for the filter ahead of the amplifier (lna_hpf) and for a trap in lna's tank was reviewed
+before any circuit work by a reviewer who had no part in it. The findings and the figures in the
+fixes are for the circuit as built; "Covered by" names rows of ``signoff/lna_hpf.toml`` unless it
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The plan added a front trap's loss r/50 to the noise factor, where by Friis it multiplies:
+       F = (1 + r/50) F_LNA. A 1 nH series trap then reads 4.12 dB at tt and 5.24 dB at the ss,
+       105 C, 1.35 V crossing.
+     - misses nf
+     - The filter was sized by its NF at fast_hot, with the coils' loss at the corner's temperature.
+       The chain reads 4.27 / 3.81 / 4.87 dB at tt / slow_cold / fast_hot; the rejection rows stay
+       pending (design notes, "The front filter of lna_hpf"). lna alone reads 4.87 dB at the ss,
+       105 C, 1.35 V crossing, so the chain's NF misses 5 dB there: make crossings has not been run
+       on lna_hpf yet.
+     - Row nf at every corner.
+   * - H2
+     - CIN and L1 cannot tune out a series trap's capacitive in-band reactance: the common base's
+       shunt parts move Zin on a circle of 50 ohm diameter, at most about 13 ohm inductive. A 1 nH
+       trap left untuned gives S11 of -6.4 dB.
+     - misses s11
+     - The shunt trap at the pad is inductive in band and, with the series trap's -j20 ohm, forms
+       an L match: S11 -12.1 / -13.0 / -11.2 dB high range, -14.9 / -15.3 / -14.1 dB low range.
+     - Rows s11_high and s11_low.
+   * - H3
+     - Rejection taken from V(RFIN) reads nothing for a shunt notch at RFIN and flatters a series
+       trap (22.2 against 18.3 dB from the EMF for 0.5 nH).
+     - wrong figure
+     - The rejection rows take the gain from the source's EMF at both frequencies (figures
+       rejemf_* of the ac bench, known answers in ``tests/test_post.py``).
+     - Rows rejection_5g8, rejection_wlan and rejection_ism.
+   * - H4
+     - A 1 dB imbalance limit on every one of 10 samples fails with a 0.72 dB sigma, and Q1's eight
+       units alone set a 0.43 dB floor.
+     - misses a row
+     - Belongs to lna_pd, which is not built.
+     - Not yet covered.
+   * - H5
+     - A 5.8 GHz blocker expands the in-band gain (I0(x) of Q1's swing, about +2.3 dB at -20 dBm,
+       slow_cold), so a one-sided drop row would fail on its sign.
+     - wrong figure
+     - The blocker rows are two-sided (within +-1 dB) and the bench prints Q1's mean current with
+       and without the blocker.
+     - Row blocker_5g8 of ``signoff/lna.toml`` (-20 dBm) and of ``signoff/lna_hpf.toml``
+       (-12 dBm), tt and slow_cold.
+   * - H6
+     - The tank trap's reactance slope more than doubles the tank's at L_T near 9 nH: the loaded Q
+       rises from about 5 to about 11 and the band edges drop by about 4 dB.
+     - misses gain_high_band
+     - Measured on three drawn variants: the best met the stretch row (14.4 / 13.0 / 13.8 dB) but
+       lost 0.6 to 1.0 dB of margin on four binding rows, so it was not kept (design notes,
+       "Stretch attempt: 5.8 GHz rejection").
+     - The locked rows of ``signoff/lna.toml``; the stretch row stays pending.
+
+Review of the changed plan for the front filter
+-----------------------------------------------
+
+The plan as built (two traps as an L match, the rows, the bench arrangement) was read by a fresh
+reviewer who had only the specification and that plan, which still carried the first values of
+the third attempt (LF1 0.5 nH, LF2 5 nH). The reviewer worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With LF1 0.5 nH and LF2 5 nH the chain's NF reads 5.14 dB at fast_hot (Friis: 4.13 dB of
+       lna and 0.80 dB of filter loss at 378 K), so the plan did not keep the NF as it said. The
+       stretch NF at tt (4 dB) is missed as well.
+     - misses nf
+     - The fourth attempt (LF1 0.35 nH at 5.8 GHz, LF2 8 nH at 5.7 GHz) reads 4.27 / 3.81 /
+       4.87 dB. The stretch row nf_typical is on lna_hpf and misses at 4.27 dB.
+     - Rows nf and nf_typical.
+   * - F2
+     - At the ss, 105 C, 1.35 V crossing lna alone reads 4.87 dB, which leaves a front filter about
+       0.12 dB of loss; no filter of Q = 10 coils can hold 5 dB there.
+     - misses nf
+     - None found: the row is kept and stays pending with its figure, 5.31 dB. Lowering lna's own NF
+       by about 0.4 dB at that crossing is the way to close it.
+     - Row nf_hot_crossing (slow_cold at 105 C).
+   * - F3
+     - By P1dB and the filter's rejection, 1 dB of desense at slow_cold comes near -13 dBm, so the
+       blocker row at -12 dBm would miss there.
+     - misses a row
+     - The two-tone bench runs on the transistors at tt and slow_cold; its figures decide.
+     - Row blocker_5g8 at -12 dBm.
+   * - F4
+     - The behavioural model has no notches and lna's card does not describe lna_hpf (3 dB less
+       pad-referred gain), so model rows cannot judge lna_hpf.
+     - wrong figure
+     - lna_hpf has no model: its P1dB rows come from the transistors' own bisection (the model
+       bench run as ``transistors lna_hpf``) and it has no model-agreement row. A model of lna_hpf
+       is not built.
+     - Rows p1db_high and p1db_low.
+   * - F5
+     - The rows that the plan could not meet were handled unevenly: the NF miss was not listed, and
+       the attempts' figures were not recorded.
+     - blocks
+     - Every miss is in ``signoff/pending`` with its figure and the attempts' figures are in the
+       design notes. The project lists unmet rows as pending rather than marking them out of
+       reach.
+     - ``signoff/pending``, printed by CI.
+   * - F6
+     - A view selection with a default branch would run lna in lna_hpf's configuration without an
+       error if the view file were missing or wrong, and most rows would pass.
+     - wrong figure
+     - The selection has no default: a missing view_hpf stops ngspice and any value but 0 and 1
+       leaves no amplifier. A test checks each configuration's view file and each shared deck.
+     - ``tests/test_views_files.py``.
+   * - F7
+     - At 2.45 GHz the filter loses less than in band, so the 30 dB row on 2.4 to 2.5 GHz is met
+       by lna alone and does not test the filter.
+     - minor
+     - None: the row states what the receiver rejects there. The filter itself is tested by the
+       drawn cell's row and its planted fault.
+     - Row hpf_rejection of ``signoff/hpf.toml``; fault hpf_trap_coil_doubled.
+   * - F8
+     - The drawn cell's row had no limit in the plan.
+     - minor
+     - Its limit is the schematic's least figure over the corners less 1 dB (5.7 dB), so it holds
+       the extraction to the schematic.
+     - Row hpf_rejection.

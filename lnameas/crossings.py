@@ -14,6 +14,8 @@ from pathlib import Path
 
 CONFIG = "signoff/crossings/lna_crossings.toml"
 LIMITS = ("signoff/lna.limits.toml", "signoff/lna.toml")
+HPF_CONFIG = "signoff/crossings/lna_hpf_crossings.toml"
+HPF_LIMITS = ("signoff/lna_hpf.limits.toml",)
 
 # label, corner, --at
 CROSSINGS = (
@@ -26,8 +28,11 @@ CROSSINGS = (
     ("ff, 105 C, 1.65 V, wcs passives", "ff_wcs", None),
 )
 
-# shortest bench of each block, and the whole circuit's start-up and stability
+# shortest bench of each block, and the whole circuit's start-up and stability;
+# lna_hpf adds a passive filter, so its blocks' own benches are lna's
 BENCHES = ("ref", "loop", "startup", "ac", "noise", "sp", "kick")
+HPF_BENCHES = ("startup", "ac", "noise", "sp", "kick")
+VIEWS = {"lna": (CONFIG, LIMITS, BENCHES), "lna_hpf": (HPF_CONFIG, HPF_LIMITS, HPF_BENCHES)}
 WORKERS = 4
 
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: (\S+=\S+))?( mismatch)?: (.*)$")
@@ -39,17 +44,17 @@ class CrossingError(Exception):
     """A run failed or printed nothing that could be read."""
 
 
-def command(bench, corner, at):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+def command(bench, corner, at, config=CONFIG):
+    words = ["signoff", "sim", config, bench, "--corner", corner]
     if at:
         words += ["--at", at]
     return words
 
 
-def run(bench, corner, at, kinds=None):
+def run(bench, corner, at, kinds=None, config=CONFIG):
     """Figures, rows and netlist of one run; raises if it printed no figure."""
     stretch, corners = kinds or (set(), {})
-    words = command(bench, corner, at)
+    words = command(bench, corner, at, config)
     done = subprocess.run(words, capture_output=True, text=True)
     text = done.stdout + done.stderr
     figures, mismatch, rows, netlist = None, None, [], None
@@ -94,13 +99,16 @@ def judged_here(row, corner, corners):
     return row not in corners or corner in corners[row]
 
 
-def run_bench(bench):
-    kinds = row_kinds()
-    return bench, [(label, run(bench, corner, at, kinds))
-                   for label, corner, at in CROSSINGS]
+def run_bench(view_and_bench):
+    view, bench = view_and_bench
+    config, limits, _ = VIEWS[view]
+    kinds = row_kinds(limits)
+    return view_and_bench, [(label, run(bench, corner, at, kinds, config))
+                            for label, corner, at in CROSSINGS]
 
 
 def report(results):
+    """results: (view, bench) -> runs, lna's benches first."""
     netlists = sorted({item["netlist"] for runs in results.values()
                        for _, item in runs})
     lines = [
@@ -110,16 +118,17 @@ def report(results):
         "Each bench ran once at each crossing of the specification's ranges, and each",
         "figure below names the command that made it. signoff reported the netlists as",
         f"\"{'; '.join(netlists)}\": the configuration's views, which are the drawn core's",
-        "extraction with the coil models around it; the ref bench simulates the PTAT",
-        "block's schematic on its own.",
+        "extraction with the coil models around it (for lna_hpf, the drawn filter",
+        "cell's too); the ref bench simulates the PTAT block's schematic on its own.",
         "Rows are judged against their limits at the crossing; the rows missed at a",
         "crossing are listed at the end.",
         "",
     ]
     misses = []
-    for bench in BENCHES:
-        lines += [f"## Bench {bench}", ""]
-        for label, item in results[bench]:
+    for view, bench in results:
+        prefix = "" if view == "lna" else f"{view}, "
+        lines += [f"## {prefix}bench {bench}" if prefix else f"## Bench {bench}", ""]
+        for label, item in results[(view, bench)]:
             lines += [f"### {label}", "", "```", f"$ {item['command']}",
                       item["figures"]]
             if item["mismatch"]:
@@ -128,7 +137,7 @@ def report(results):
                 lines.append(f"row {row}")
                 name, _, verdict = row.partition(": ")
                 if verdict.startswith("missed") and "(stretch)" not in name:
-                    misses.append(f"{label}, bench {bench}: row {row}")
+                    misses.append(f"{label}, {prefix}bench {bench}: row {row}")
             lines += ["```", ""]
     lines += ["## Rows missed at a crossing", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
@@ -141,8 +150,9 @@ def main(argv=None):
         print("usage: python -m lnameas.crossings OUT.md", file=sys.stderr)
         return 2
     try:
+        jobs = [(view, bench) for view, (_, _, benches) in VIEWS.items() for bench in benches]
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = dict(pool.map(run_bench, BENCHES))
+            results = dict(pool.map(run_bench, jobs))
     except (CrossingError, OSError) as err:
         print(f"crossings: {err}", file=sys.stderr)
         return 1

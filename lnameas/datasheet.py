@@ -22,13 +22,22 @@ CONFIG = "signoff/datasheet/lna_datasheet.toml"
 LIMITS = ("signoff/lna.limits.toml", "signoff/lna.toml")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BENCHES = ("ac", "noise", "sp", "tran", "startup", "kick", "loop", "range_edges", "tones", "esd",
-           "ref", "model", "ripple", "recovery", "brownout", "noise_parts")
+           "ref", "model", "ripple", "recovery", "brownout", "blocker", "noise_parts")
 MISMATCH_BENCHES = ("ac", "sp")
 NOMINAL = Path("build/datasheet/nominal")
 MISMATCH = Path("build/datasheet/mismatch")
 TABLES = Path("doc/datasheet_tables.rst")
 PLOTS = Path("doc/plots")
 CORES = "4"
+
+# the front-filtered view: its own rows, and the blocker beside lna's
+HPF_CONFIG = "signoff/lna_hpf.toml"
+HPF_LIMITS = ("signoff/lna_hpf.limits.toml",)
+HPF_BENCHES = ("ac", "noise", "sp", "kick", "startup", "p1db", "blocker")
+HPF = Path("build/datasheet/hpf")
+HPF_TABLES = Path("doc/datasheet_hpf_tables.rst")
+BLOCKER_CORNERS = ("tt", "slow_cold")
+BLOCKER_FIGURES = ("wanted_change_db", "q1_mean_free_ua", "q1_mean_ua")
 
 MODEL_ROWS = {"p1db_high", "p1db_low"}
 AGREEMENT_ROWS = {"model_agreement", "p1db_fit"}
@@ -54,16 +63,21 @@ def simulate(words):
         raise DatasheetError(f"{' '.join(words)} failed:\n{done.stdout[-3000:]}{done.stderr[-3000:]}")
 
 
-def run_file(bench, corner, name):
-    return NOMINAL / "spec" / bench / corner / name
+def hpf_command():
+    return ["signoff", "sim", HPF_CONFIG, *HPF_BENCHES, "--corner", ",".join(CORNERS),
+            "--samples", "0", "--out", str(HPF), "-j", CORES]
+
+
+def run_file(bench, corner, name, folder=NOMINAL):
+    return folder / "spec" / bench / corner / name
 
 
 # rows
 
-def rows_of_the_specification():
+def rows_of_the_specification(limits=LIMITS):
     """name -> the row's table entry, in the order of the limits files."""
     rows = {}
-    for path in LIMITS:
+    for path in limits:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 rows.setdefault(row["name"], row)
@@ -91,8 +105,8 @@ def limit_text(row):
     return text
 
 
-def source_text(name):
-    if name in MODEL_ROWS:
+def source_text(name, model_rows=MODEL_ROWS):
+    if name in model_rows:
         return "model"
     if name in AGREEMENT_ROWS:
         return "model vs extracted"
@@ -143,7 +157,7 @@ def corner_cell(row, cases):
     return f"{value:.4g} (worst of {len(cases)}, {case})"
 
 
-def rows_table(rows, values):
+def rows_table(rows, values, model_rows=MODEL_ROWS):
     found = defaultdict(lambda: defaultdict(list))
     for value in values:
         if "sample" in value["where"]:
@@ -157,7 +171,7 @@ def rows_table(rows, values):
         cells = [corner_cell(row, found[name][c]) for c in CORNERS]
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append([name, row.get("about", ""), limit_text(row), *cells,
-                      source_text(name), kind])
+                      source_text(name, model_rows), kind])
     return table(["Row", "What", "Limit", *CORNERS, "From", "Kind"], lines)
 
 
@@ -345,6 +359,89 @@ def plot_startup():
     save(plt, figure, axes, "startup.png")
 
 
+def plot_rejection_and_noise():
+    """lna's and lna_hpf's gain from the EMF, each against its own at F0, and
+    their noise figures, at the three corners."""
+    rejection = axes_of("High-range gain from the EMF, relative to 7.875 GHz, extracted core",
+                        "frequency (GHz)", "relative gain (dB)")
+    noise = axes_of("Noise figure, high range, extracted core", "frequency (GHz)", "NF (dB)")
+    for view, folder, color in (("lna", NOMINAL, "C0"), ("lna_hpf", HPF, "C3")):
+        for corner in CORNERS:
+            label = f"{view}, {corner}"
+            freq, v_out = read_vectors(run_file("ac", corner, post.AC_FILE_HI, folder),
+                                       post.AC_FREQ, post.AC_OUT)
+            gain = rf.gain_db(v_out, post.AC_EMF)
+            reference = rf.at(freq, gain, post.F0)
+            keep = (freq >= 2e9) & (freq <= 12e9)
+            rejection[2].plot(freq[keep] / 1e9, gain[keep] - reference, STYLES[corner],
+                              color=color, label=label)
+            freq, inoise = read_vectors(run_file("noise", corner, post.NOISE_FILE, folder),
+                                        post.NOISE_FREQ, post.NOISE_INOISE)
+            nf = rf.nf_db(np.real(inoise), post.NOISE_R_SOURCE,
+                          post.NOISE_T0, post.NOISE_SOURCE_IN_DECK)
+            noise[2].plot(freq / 1e9, nf, STYLES[corner], color=color, label=label)
+    for low, high in (post.AC_ISM, post.AC_WLAN, (5.725e9, 5.875e9)):
+        rejection[2].axvspan(low / 1e9, high / 1e9, color="0.85")
+    rejection[2].axvspan(post.BAND[0] / 1e9, post.BAND[1] / 1e9, color="0.93")
+    rejection[2].axhline(-20, color="k", linewidth=0.8)
+    noise[2].axhline(5, color="k", linewidth=0.8)
+    noise[2].axvspan(post.BAND[0] / 1e9, post.BAND[1] / 1e9, color="0.93")
+    save(*rejection, "rejection_hpf.png")
+    save(*noise, "nf_hpf.png")
+
+
+def post_figures(path):
+    """The 'name = number' lines of a post script's log."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def blocker_run(folder, corner):
+    """The one blocker run of a corner, whatever `at` level it was made at."""
+    runs = sorted((folder / "spec" / "blocker").glob(f"{corner}_blocker_dbm_*"))
+    if len(runs) != 1:
+        raise DatasheetError(f"{folder}: {len(runs)} blocker runs at {corner}, not one")
+    level = runs[0].name.rsplit("_", 1)[1]
+    figures = post_figures(runs[0] / "post.log")
+    missing = [name for name in BLOCKER_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{runs[0]}: no {', '.join(missing)} in post.log")
+    return float(level), figures
+
+
+def blocker_table():
+    lines = []
+    for view, folder in (("lna", NOMINAL), ("lna_hpf", HPF)):
+        for corner in BLOCKER_CORNERS:
+            level, figures = blocker_run(folder, corner)
+            lines.append([view, corner, f"{level:g}", *(f"{figures[name]:.4g}"
+                                                         for name in BLOCKER_FIGURES)])
+    return table(["View", "Corner", "Blocker (dBm)", "Wanted change (dB)",
+                  "Q1 without (uA)", "Q1 with (uA)"], lines)
+
+
+def write_hpf_tables():
+    rows = rows_of_the_specification(HPF_LIMITS)
+    text = TABLES_HEADER
+    text += ".. _hpf-rows-table:\n\nRows of lna_hpf at the corners\n------------------------------\n\n"
+    text += (f"From ``{' '.join(hpf_command())}``. \"extracted\" is the drawn core's and the "
+             "drawn filter cell's extraction with the coil models.\n\n")
+    text += rows_table(rows, read_values(HPF), model_rows=set())
+    text += "\n.. _blocker-table:\n\nWanted tone under a 5.8 GHz blocker\n-----------------------------------\n\n"
+    text += (f"From the blocker bench of ``{' '.join(nominal_command())}`` (lna) and of the "
+             "run above (lna_hpf), each at its own row's blocker level, high range, extracted "
+             "core. A -50 dBm wanted tone at 7.875 GHz; Q1's mean current without and with "
+             "the blocker.\n\n")
+    text += blocker_table()
+    HPF_TABLES.write_text(text)
+
+
 # the generated file
 
 TABLES_HEADER = """.. Generated by `make datasheet` (lnameas/datasheet.py). Do not edit by hand.
@@ -384,8 +481,11 @@ def main(argv=None):
         if not argv:
             simulate(nominal_command())
             simulate(mismatch_command())
+            simulate(hpf_command())
         PLOTS.mkdir(parents=True, exist_ok=True)
         write_tables()
+        write_hpf_tables()
+        plot_rejection_and_noise()
         plot_gain_and_match()
         plot_noise()
         plot_mu()

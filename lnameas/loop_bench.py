@@ -131,15 +131,16 @@ def core_text(netlist_text, root):
                      if not line.lower().startswith(".include"))
 
 
-def lna_text(netlist_text, root):
-    """The LNA's subcircuit for the deck, without the cells that the netlist holds.
+def lna_text(netlist_text, root, top="lna"):
+    """A top cell's subcircuit for the deck, without the cells that the netlist holds.
 
-    circuit/lna.spice includes esd.spice by a path relative to itself. When
-    the netlist holds that cell (drawn), the line is left out, since ngspice
-    would keep the first definition and only warn. Otherwise the path is made whole.
+    circuit/lna.spice includes esd.spice by a path relative to itself, and
+    circuit/lna_hpf.spice includes hpf.spice. When the netlist holds that cell
+    (drawn), the line is left out, since ngspice would keep the first
+    definition and only warn. Otherwise the path is made whole.
     """
     lines = []
-    for line in (root / "circuit" / "lna.spice").read_text().splitlines():
+    for line in (root / "circuit" / f"{top}.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
             if holds_cell(netlist_text, Path(words[1]).stem):

@@ -31,7 +31,7 @@ COMPRESSION = -1.0            # dB
 MODEL_NAME = "lna_model"
 MODEL_SOURCE = "model/lna.va"
 
-LNA_DUT = "XLNA rfin rfout vdd_pin 0 range lna"
+LNA_DUT = "XLNA rfin rfout vdd_pin 0 range {top}"
 MODEL_DUT = f"NLNA rfin rfout vdd_pin 0 range {MODEL_NAME}"
 
 CIRCUIT = """.include {root}/circuit/coils.spice
@@ -252,14 +252,18 @@ def echoed(output, name):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, root, vdd):
+    def __init__(self, folder, header, netlist, root, vdd, top="lna"):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.root = root
         self.vdd = vdd
         self.core = core_text(netlist.read_text(), root)
-        self.circuit = CIRCUIT.format(root=root, lna=lna_text(netlist.read_text(), root))
+        circuit = lna_text(netlist.read_text(), root)
+        if top != "lna":
+            circuit += "\n" + lna_text(netlist.read_text(), root, top)
+        self.circuit = CIRCUIT.format(root=root, lna=circuit)
+        self.dut = LNA_DUT.format(top=top)
 
     def range_level(self, tag):
         return self.vdd if tag == "hi" else 0.0
@@ -285,7 +289,7 @@ class Bench:
             for index, tag in enumerate(RANGES))
         output = run_deck(self.folder, "small_signal", SMALL_SIGNAL.format(
             header=self.header, netlist=self.netlist, core=self.core,
-            circuit=self.circuit, fixture=self.fixture(LNA_DUT, "hi"),
+            circuit=self.circuit, fixture=self.fixture(self.dut, "hi"),
             sweeps=sweeps))
         result = {"idd": echoed(output, "op_idd"),
                   "vout_dc": echoed(output, "op_vout")}
@@ -309,7 +313,7 @@ class Bench:
         """Models, netlist and DUT line of the transistors or of the model."""
         if model:
             return self.model_lines(), MODEL_DUT
-        return self.transistor_lines() + self.circuit, LNA_DUT
+        return self.transistor_lines() + self.circuit, self.dut
 
     def tones(self, model, tag, emf, frequencies, name, stop):
         """RFOUT's waveform with one EMF of each frequency in series behind 50 ohm."""
@@ -496,9 +500,24 @@ def print_figures(program, make_lines):
     return 0
 
 
-def main():
-    return print_figures("model_bench", lambda: figures(
-        *signoff_environment(), Path.cwd()))
+def transistor_p1db(folder, header, netlist, vdd, root, top):
+    """The -1 dB input levels of a top cell's transistors, with no model fit."""
+    p1db = Bench(folder, header, netlist, root, vdd, top).p1db(model=False)
+    return [(f"p1db_{tag}_transistors_dbm", p1db[tag]) for tag in RANGES]
+
+
+def main(argv=None):
+    """No arguments: the model's fit to lna. 'transistors TOP': TOP's own
+    -1 dB levels alone."""
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        return print_figures("model_bench", lambda: figures(
+            *signoff_environment(), Path.cwd()))
+    if len(argv) == 2 and argv[0] == "transistors":
+        return print_figures("model_bench", lambda: transistor_p1db(
+            *signoff_environment(), Path.cwd(), argv[1]))
+    print("usage: python -m lnameas.model_bench [transistors TOP]", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

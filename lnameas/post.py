@@ -22,6 +22,11 @@ AC_OUT = "v(rfout)"
 AC_EMF = 1.0                  # V, AC magnitude of the source EMF
 AC_Z0 = 50.0                  # ohm, source resistance and reference
 AC_F_REJECT = 5.8e9           # Hz, the rejection figure's frequency
+# rejection from the source's EMF: the high range on the stop bands, whose
+# gain is taken against the EMF's gain at F0 from the first run
+AC_FILE_STOP = "ac_stop.raw"
+AC_WLAN = (5.15e9, 5.5e9)     # Hz, lower 5 GHz WLAN channels
+AC_ISM = (2.4e9, 2.5e9)       # Hz, 2.4 GHz ISM band
 
 # noise: .noise with the EMF source as input, noiseless source resistor.
 NOISE_FILE = "noise.raw"
@@ -136,7 +141,20 @@ def bench_ac():
         ("s11_lo_max_db", figures["s11_lo_max_db"]),
         ("rej_5g8_db", gain_hi_min - rf.at(freq, gain, AC_F_REJECT)),
         ("repeat_db", repeat),
-    ]
+    ] + emf_rejection()
+
+
+def emf_rejection():
+    """Gain from the EMF at F0 less its greatest value on each stop band."""
+    freq, v_out = load(AC_FILE_HI, AC_FREQ, AC_OUT)
+    reference = rf.at(freq, rf.gain_db(v_out, AC_EMF), F0)
+    freq, v_out = load(AC_FILE_STOP, AC_FREQ, AC_OUT)
+    gain = rf.gain_db(v_out, AC_EMF)
+    figures = [("rejemf_5g8_db", reference - rf.at(freq, gain, AC_F_REJECT))]
+    for name, band in (("wlan", AC_WLAN), ("ism", AC_ISM)):
+        _, gain_band = rf.band(freq, gain, *band)
+        figures.append((f"rejemf_{name}_db", reference - rf.worst(gain_band, "max")))
+    return figures
 
 
 def bench_noise():

@@ -65,7 +65,9 @@ def tone_dft(t, v, f0, t_start, periods):
     if not (f0 > 0 and int(periods) == periods and periods >= 1):
         raise PostError(f"tone_dft: needs f0 > 0 and a whole number of periods, not {periods}")
     t_stop = t_start + periods / f0
-    if t_start < t[0] or t_stop > t[-1]:
+    # a window that ends on the run's last point may overshoot it by rounding
+    slack = 1e-9 / f0
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
         raise PostError(f"tone_dft: window {t_start:.6g}..{t_stop:.6g} s is outside the data "
                         f"{t[0]:.6g}..{t[-1]:.6g} s")
     inside = t[(t > t_start) & (t < t_stop)]

@@ -18,7 +18,10 @@ RUN_TABLE = Path("spec") / "table.md"
 
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 FIGURES = ("Worst", "Least", "Greatest")
-SEPARATOR = re.compile(r"^\|(\s*:?-+:?\s*\|){%d}$" % len(COLUMNS))
+# lna_hpf's worst figure and status beside lna's, where the README has them;
+# a row that only lna_hpf has leaves lna's cells empty, and the reverse
+HPF_COLUMNS = ("lna_hpf", "lna_hpf status")
+SEPARATOR = re.compile(r"^\|(\s*:?-+:?\s*\|)+$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 LIMIT_NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
@@ -90,35 +93,41 @@ def check_cards(run_folder, model_folder, corners=CORNERS):
 
 # results tables
 
-def split_row(line, location):
+def split_row(line, location, columns=COLUMNS):
     """The cells of one Markdown table line, where a '|' in a cell is written '\\|'."""
     text = line.strip()
     if not (text.startswith("|") and text.endswith("|") and not text.endswith("\\|")):
         raise ViewError(f"{location}: not a table line: {line!r}")
     cells = [cell.strip().replace("\\|", "|")
              for cell in re.split(r"(?<!\\)\|", text[1:-1])]
-    if len(cells) != len(COLUMNS):
-        raise ViewError(f"{location}: {len(cells)} cells, not {len(COLUMNS)}")
+    if len(cells) != len(columns):
+        raise ViewError(f"{location}: {len(cells)} cells, not {len(columns)}")
     return cells
 
 
-def parse_table(lines, path, first_line=1):
+def table_line(cells):
+    return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
+
+
+def parse_table(lines, path, first_line=1, headers=(COLUMNS,)):
     """The rows of a results table (header, separator, rows) as dicts."""
     if len(lines) < 3:
         raise ViewError(f"{path}: the table has no rows")
-    if tuple(split_row(lines[0], f"{path}:{first_line}")) != COLUMNS:
-        raise ViewError(f"{path}:{first_line}: the header is not {' | '.join(COLUMNS)}")
-    if not SEPARATOR.match(lines[1].strip()):
+    header = tuple(re.split(r"\s*\|\s*", lines[0].strip().strip("|").strip()))
+    if header not in headers:
+        raise ViewError(f"{path}:{first_line}: the header is not {' | '.join(headers[0])}")
+    separator = lines[1].strip()
+    if not SEPARATOR.match(separator) or separator.count("|") != len(header) + 1:
         raise ViewError(f"{path}:{first_line + 1}: no separator line under the header")
 
     rows = []
     for number, line in enumerate(lines[2:], first_line + 2):
         location = f"{path}:{number}"
-        row = dict(zip(COLUMNS, split_row(line, location)), line=location)
+        row = dict(zip(header, split_row(line, location, header)), line=location)
         if not row["Row"]:
             raise ViewError(f"{location}: the Row cell is empty")
-        for column in FIGURES:
-            if row[column] and not NUMBER.fullmatch(row[column]):
+        for column in FIGURES + HPF_COLUMNS[:1]:
+            if row.get(column) and not NUMBER.fullmatch(row[column]):
                 raise ViewError(f"{location}: {column} {row[column]!r} is not a number")
         rows.append(row)
     return rows
@@ -157,7 +166,7 @@ def results_section(lines, path):
 def read_readme_table(path):
     lines = read_text(path).splitlines()
     start, stop = results_section(lines, path)
-    return parse_table(lines[start:stop], path, start + 1)
+    return parse_table(lines[start:stop], path, start + 1, (COLUMNS, COLUMNS + HPF_COLUMNS))
 
 
 def keyed(rows, repeated):
@@ -222,10 +231,53 @@ def table_differences(readme_rows, run_rows):
     return lines
 
 
-def check_readme(readme, table):
-    """Every difference between the README's table and the run's, as lines."""
+def by_row(rows, path):
+    """Rows by their Row text, which lna_hpf's columns need to be unique."""
+    repeated = [text for text, count in Counter(row["Row"] for row in rows).items() if count > 1]
+    if repeated:
+        raise ViewError(f"{path}: row {repeated[0]!r} repeats, so lna_hpf's figure cannot be placed")
+    return {row["Row"]: row for row in rows}
+
+
+def hpf_differences(readme_rows, run_rows, path):
+    """As table_differences, for lna_hpf's columns against lna_hpf's run."""
+    readme = by_row(readme_rows, "README")
+    run = by_row(run_rows, path)
+    lines = [f"{readme[key]['line']}: row {key!r} is not in lna_hpf's table"
+             for key in readme if key not in run]
+    lines += [f"README lacks lna_hpf's row {key!r}" for key in run if key not in readme]
+    for key in (key for key in readme if key in run):
+        ours, theirs = readme[key], run[key]
+        pairs = (("Limit", "Limit"), ("Unit", "Unit"), ("lna_hpf", "Worst"),
+                 ("lna_hpf status", "Status"))
+        for column, their_column in pairs:
+            if column == "Limit":
+                same = same_limit(ours[column], theirs[column])
+            elif column == "lna_hpf":
+                same = same_figure(ours[column], theirs[their_column])
+            else:
+                same = ours[column] == theirs[their_column]
+            if not same:
+                lines.append(f"{ours['line']}: row {key!r}, {column} "
+                             f"{ours[column]!r}, lna_hpf's {theirs[their_column]!r}")
+    return lines
+
+
+def check_readme(readme, table, hpf_table=None):
+    """Every difference between the README's table and the run's, as lines;
+    with hpf_table, lna_hpf's columns against that run's table too."""
     try:
-        return table_differences(read_readme_table(readme), read_run_table(table))
+        rows = read_readme_table(readme)
+        with_hpf = "lna_hpf" in rows[0]
+        if with_hpf != (hpf_table is not None):
+            return [f"{readme}: the results table "
+                    f"{'has' if with_hpf else 'lacks'} lna_hpf's columns, "
+                    f"and lna_hpf's run table is {'not ' * (hpf_table is None)}given"]
+        if not with_hpf:
+            return table_differences(rows, read_run_table(table))
+        return (table_differences([row for row in rows if row["Status"]], read_run_table(table))
+                + hpf_differences([row for row in rows if row["lna_hpf status"]],
+                                  read_run_table(hpf_table), hpf_table))
     except (ViewError, CardError) as err:
         return [str(err)]
 
@@ -248,20 +300,49 @@ def readme_text(text, table_rows, table, path="README"):
     return "\n".join(lines) + "\n"
 
 
-def write_readme(readme, table):
-    """Rewrite the README's results table from the run's table.md."""
+def merged_lines(rows, hpf_rows, hpf_table):
+    """lna's rows with lna_hpf's figure beside each that both have with the
+    same limit and unit, then the rows that only lna_hpf has."""
+    hpf = by_row(hpf_rows, hpf_table)
+    counts = Counter(row["Row"] for row in rows)
+    lines = [table_line(COLUMNS + HPF_COLUMNS), table_line(["---"] * len(COLUMNS + HPF_COLUMNS))]
+    placed = set()
+    for row in rows:
+        match = hpf.get(row["Row"])
+        if (match and counts[row["Row"]] == 1 and same_limit(match["Limit"], row["Limit"])
+                and match["Unit"] == row["Unit"]):
+            extra = [match["Worst"], match["Status"]]
+            placed.add(row["Row"])
+        else:
+            extra = ["", ""]
+        lines.append(table_line([row[column] for column in COLUMNS] + extra))
+    for row in hpf_rows:
+        if row["Row"] not in placed:
+            lines.append(table_line([row["Row"], row["Limit"], "", row["Unit"], "", "", "", "",
+                                     row["Worst"], row["Status"]]))
+    return lines
+
+
+def write_readme(readme, table, hpf_table=None):
+    """Rewrite the README's results table from the run's table.md, and with
+    hpf_table, lna_hpf's columns from that run's."""
     rows = read_run_table(table)
-    lines = read_text(table).splitlines()[:len(rows) + 2]
-    text = readme_text(read_text(readme), lines, table, readme)
+    if hpf_table is None:
+        lines = read_text(table).splitlines()[:len(rows) + 2]
+        source = table
+    else:
+        lines = merged_lines(rows, read_run_table(hpf_table), hpf_table)
+        source = f"{table} and {hpf_table}"
+    text = readme_text(read_text(readme), lines, source, readme)
     Path(readme).write_text(text)
 
 
 # command line
 
 USAGE = """usage: python -m lnameas.views check-cards RUN_FOLDER MODEL_FOLDER
-       python -m lnameas.views check-readme README TABLE
-       python -m lnameas.views check RUN_FOLDER MODEL_FOLDER README
-       python -m lnameas.views write-readme README TABLE"""
+       python -m lnameas.views check-readme README TABLE [HPF_TABLE]
+       python -m lnameas.views check RUN_FOLDER MODEL_FOLDER README [HPF_RUN_FOLDER]
+       python -m lnameas.views write-readme README TABLE [HPF_TABLE]"""
 
 
 def report(what, problems):
@@ -279,19 +360,20 @@ def report(what, problems):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     command, arguments = (argv[0], argv[1:]) if argv else (None, [])
-    counts = {"check-cards": 2, "check-readme": 2, "check": 3, "write-readme": 2}
-    if counts.get(command) != len(arguments):
+    counts = {"check-cards": (2,), "check-readme": (2, 3), "check": (3, 4),
+              "write-readme": (2, 3)}
+    if len(arguments) not in counts.get(command, ()):
         print(USAGE, file=sys.stderr)
         return 2
 
     if command == "write-readme":
-        readme, table = arguments
+        readme, tables = arguments[0], arguments[1:]
         try:
-            write_readme(readme, table)
+            write_readme(readme, *tables)
         except (ViewError, CardError, OSError) as err:
             print(f"lnameas.views: {err}", file=sys.stderr)
             return 1
-        print(f"lnameas.views: {readme}: results table from {table}")
+        print(f"lnameas.views: {readme}: results table from {' and '.join(tables)}")
         return 0
 
     failed = False
@@ -302,7 +384,8 @@ def main(argv=None):
         failed |= report(f"results table of {arguments[0]}", check_readme(*arguments))
     if command == "check":
         readme, table = arguments[2], Path(arguments[0]) / RUN_TABLE
-        failed |= report(f"results table of {readme}", check_readme(readme, table))
+        hpf_table = Path(arguments[3]) / RUN_TABLE if len(arguments) == 4 else None
+        failed |= report(f"results table of {readme}", check_readme(readme, table, hpf_table))
     return 1 if failed else 0
 
 

@@ -40,12 +40,15 @@ def test_run_reads_figures_rows_and_netlist(monkeypatch):
 def test_report_lists_only_binding_misses(monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", fake_run(OUTPUT))
     item = crossings.run("ac", "slow_cold", "temp=105", KINDS)
-    results = {bench: [("ss, 105 C", item)] for bench in crossings.BENCHES}
+    results = {("lna", bench): [("ss, 105 C", item)] for bench in crossings.BENCHES}
+    results[("lna_hpf", "ac")] = [("ss, 105 C", item)]
     text = crossings.report(results)
     misses = text.split("## Rows missed at a crossing")[1]
-    assert "s11_high" in misses
+    assert "- ss, 105 C, bench ac: row s11_high" in misses
+    assert "- ss, 105 C, lna_hpf, bench ac: row s11_high" in misses
     assert "rejection_5g8" not in misses and "gain_step" not in misses
     assert f"$ {item['command']}" in text
+    assert "## Bench ac\n" in text and "## lna_hpf, bench ac\n" in text
 
 
 @pytest.mark.parametrize("output", [
@@ -57,6 +60,12 @@ def test_run_without_figures_fails(monkeypatch, output):
     monkeypatch.setattr(crossings.subprocess, "run", fake_run(output, 1))
     with pytest.raises(crossings.CrossingError):
         crossings.run("ac", "slow_cold", "temp=105", KINDS)
+
+
+def test_run_names_the_view_configuration(monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run(OUTPUT))
+    item = crossings.run("ac", "slow_cold", "temp=105", KINDS, crossings.HPF_CONFIG)
+    assert item["command"].startswith(f"signoff sim {crossings.HPF_CONFIG} ac ")
 
 
 def test_row_kinds_read_the_limits():

@@ -140,3 +140,29 @@ def test_rows_table_refuses_a_where_it_cannot_read():
     values = [{"row": "gain_high", "where": "tt at pair 2", "value": "18"}]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rows_table(rows, values)
+
+
+# the blocker table reads each view's one run a corner
+
+def blocker_folder(folder, level, figures):
+    for corner in ("tt", "slow_cold"):
+        run = folder / "spec" / "blocker" / f"{corner}_blocker_dbm_{level}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_blocker_run_reads_level_and_figures(tmp_path):
+    figures = {"wanted_change_db": 0.69, "q1_mean_free_ua": 236.5, "q1_mean_ua": 417.1,
+               "q1_change_pct": 76.4}
+    blocker_folder(tmp_path, "-12.0", figures)
+    level, got = datasheet.blocker_run(tmp_path, "slow_cold")
+    assert level == -12.0 and got == figures
+
+
+def test_blocker_run_refuses_a_missing_figure_or_two_runs(tmp_path):
+    blocker_folder(tmp_path, "-12.0", {"wanted_change_db": 0.69, "q1_mean_ua": 417.1})
+    with pytest.raises(datasheet.DatasheetError, match="no q1_mean_free_ua"):
+        datasheet.blocker_run(tmp_path, "tt")
+    (tmp_path / "spec" / "blocker" / "tt_blocker_dbm_-20.0").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="2 blocker runs at tt"):
+        datasheet.blocker_run(tmp_path, "tt")

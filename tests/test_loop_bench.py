@@ -82,3 +82,13 @@ def test_lna_leaves_out_the_cells_of_the_netlist(tmp_path):
     schematic = loop_bench.lna_text(EXTRACTED, tmp_path).splitlines()
     assert f".include {tmp_path / 'circuit' / 'esd.spice'}" in schematic
     assert ".subckt lna A B" in schematic
+
+
+def test_filtered_top_leaves_out_a_drawn_filter(tmp_path):
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "lna_hpf.spice").write_text(
+        "* lna_hpf\n.include hpf.spice\n.subckt lna_hpf A B\nXHPF A B hpf\n.ends lna_hpf\n")
+    drawn = loop_bench.lna_text(EXTRACTED + ".subckt hpf A B\n.ends hpf\n", tmp_path, "lna_hpf")
+    assert ".include" not in drawn and "XHPF A B hpf" in drawn
+    schematic = loop_bench.lna_text(EXTRACTED, tmp_path, "lna_hpf").splitlines()
+    assert f".include {tmp_path / 'circuit' / 'hpf.spice'}" in schematic

@@ -213,3 +213,13 @@ def test_model_turns_off_without_supply(tmp_path, osdi):
     vectors = read_raw(tmp_path / "ac.raw")
     v_out = rf.at(vectors["frequency"], vectors["v(rfout)"], 8e9)
     assert abs(v_out) < 1e-6
+
+
+@pytest.mark.parametrize("argv", [["transistors"], ["model", "lna"], ["transistors", "lna", "x"]])
+def test_unknown_arguments_are_refused(argv):
+    assert model_bench.main(argv) == 2
+
+
+def test_transistor_mode_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["transistors", "lna_hpf"]) == 1

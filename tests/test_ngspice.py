@@ -80,6 +80,9 @@ def test_matched_3db_pad(tmp_path):
     assert ac["gain_hi_db"] == pytest.approx(-3.0, abs=0.001)
     assert ac["gain_hi_min_db"] == pytest.approx(-3.0, abs=0.001)
     assert ac["s11_hi_max_db"] < -60
+    # a flat pad passes the stop bands as it passes the band
+    for name in ("rejemf_5g8_db", "rejemf_wlan_db", "rejemf_ism_db"):
+        assert ac[name] == pytest.approx(0.0, abs=1e-6), name
     # The functions themselves over the whole sweep.
     data = read_raw(tmp_path / "noise.raw")
     np.testing.assert_allclose(

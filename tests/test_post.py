@@ -50,6 +50,23 @@ def ac_files(folder, hi_gain_db=None, tilt=0.5):
             write_raw(Path(folder) / post.AC_FILE_AGAIN,
                       {"frequency": AC_FREQ, "v(rfin)": v_in,
                        "v(rfout)": v_out * 10 ** (0.25 / 20)})
+    stop_files(folder)
+
+
+# stop bands: the EMF's gain falls by 3 dB a GHz below 5.9 GHz, with a notch
+# 30 dB deep at 5.3 GHz that the WLAN figure must find as the band's least
+STOP_FREQ = 2.4e9 + 25e6 * np.arange(141)
+
+
+def stop_gain_db(freq):
+    return -3.0 * (5.9e9 - freq) / 1e9 - 30.0 * (np.abs(freq - 5.3e9) < 1e6)
+
+
+def stop_files(folder):
+    v_out = post.AC_EMF * 10 ** (stop_gain_db(STOP_FREQ) / 20)
+    write_raw(Path(folder) / post.AC_FILE_STOP,
+              {"frequency": STOP_FREQ, "v(rfin)": 0.5 * np.ones_like(STOP_FREQ),
+               "v(rfout)": v_out.astype(complex)})
 
 
 @pytest.mark.parametrize("tilt", [0.5, -0.5])
@@ -63,6 +80,15 @@ def test_ac_figures(tmp_path, tilt):
         "step_db": 10.0, "s11_hi_max_db": -9.0, "s11_lo_max_db": -13.0,
         "rej_5g8_db": 12.5 - gain_5g8, "repeat_db": 0.25,
     }
+    # the EMF's gain at F0 is the high range's 15 dB plus the 20 log |v_in|
+    # of the match, and each stop band's greatest gain is at its top edge
+    v_in = abs(post.AC_EMF * (1 + 10 ** (-12 / 20) * np.exp(0.3j)) / 2)
+    reference = 15.0 + 20 * np.log10(v_in)
+    expected.update({
+        "rejemf_5g8_db": reference - stop_gain_db(5.8e9),
+        "rejemf_wlan_db": reference - stop_gain_db(5.5e9),
+        "rejemf_ism_db": reference - stop_gain_db(2.5e9),
+    })
     assert list(got) == list(expected)
     for name, value in expected.items():
         assert got[name] == pytest.approx(value, abs=1e-6), name
@@ -79,6 +105,12 @@ def test_ac_missing_file_fails(tmp_path):
     ac_files(tmp_path)
     (tmp_path / "ac_lo.raw").unlink()
     assert_fails("ac", tmp_path, "ac_lo.raw: no such raw file")
+
+
+def test_ac_missing_stop_file_fails(tmp_path):
+    ac_files(tmp_path)
+    (tmp_path / post.AC_FILE_STOP).unlink()
+    assert_fails("ac", tmp_path, "ac_stop.raw: no such raw file")
 
 
 def test_ac_truncated_file_fails(tmp_path):

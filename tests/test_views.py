@@ -202,12 +202,12 @@ def readme(tmp_path):
     return path
 
 
-def table_file(tmp_path, old=None, new=None):
-    text = (CASES / "views_table.md").read_text()
+def table_file(tmp_path, old=None, new=None, case="views_table.md"):
+    text = (CASES / case).read_text()
     if old is not None:
         assert text.count(old) == 1
         text = text.replace(old, new)
-    path = tmp_path / "table.md"
+    path = tmp_path / case
     path.write_text(text)
     return path
 
@@ -447,3 +447,66 @@ def test_write_readme_command_line(tmp_path, readme):
 
     proc = run_views("write-readme", readme, tmp_path / "none.md")
     assert proc.returncode == 1 and "no such file" in proc.stderr
+
+
+# lna_hpf's columns beside lna's
+
+def hpf_table_file(tmp_path, old=None, new=None):
+    return table_file(tmp_path, old, new, "views_hpf_table.md")
+
+
+def test_write_readme_with_hpf_columns(tmp_path, readme):
+    table, hpf = table_file(tmp_path), hpf_table_file(tmp_path)
+    views.write_readme(readme, table, hpf)
+    assert views.check_readme(readme, table, hpf) == []
+    rows = views.read_readme_table(readme)
+    by_text = {}
+    for row in rows:
+        by_text.setdefault(row["Row"], []).append(row)
+
+    # the same row, limit and unit: lna_hpf's figure beside lna's
+    gain = by_text["high-range voltage gain V(RFOUT)/V(RFIN) at 7.875 GHz"]
+    assert [(row["Worst"], row["lna_hpf"], row["lna_hpf status"]) for row in gain] == [
+        ("16.649", "14.668", "met")]
+    # a row that repeats on lna, or has another limit, gets a row of its own
+    transient = by_text["whole circuit in transient, high-range gain of a 7.875 GHz tone from 50 ohm"]
+    assert [(row["Status"], row["lna_hpf"]) for row in transient] == [
+        ("met", ""), ("met", ""), ("", "14.2")]
+    s11 = by_text["greatest |S11| from 15 to 45 GHz, high range: margin from negative input resistance"]
+    assert [(row["Limit"], row["Worst"], row["lna_hpf"]) for row in s11] == [
+        ("at most 0.9", "0.83204", ""), ("at most 0.8", "", "0.87462")]
+    # lna_hpf's own row, lna's cells empty
+    (rejection,) = by_text["high-range gain from the EMF at 5.8 GHz below its value at 7.875 GHz"]
+    assert (rejection["Worst"], rejection["Status"], rejection["lna_hpf"],
+            rejection["lna_hpf status"]) == ("", "", "14.841", "missed")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| 14.668 | dB | slow_cold | 14.668 |", "| 14.7 | dB | slow_cold | 14.7 |",
+     "lna_hpf '14.668', lna_hpf's '14.7'"),
+    ("| 14.841 | dB | slow_cold | 14.841 | 21.231 | missed |",
+     "| 20.841 | dB | slow_cold | 20.841 | 21.231 | met |", "lna_hpf status 'missed', lna_hpf's 'met'"),
+    ("| at least 1.1 | 2.2976 |", "| at least 1.2 | 2.2976 |",
+     "Limit 'at least 1.1', lna_hpf's 'at least 1.2'"),
+])
+def test_hpf_column_differing_from_its_run_fails(tmp_path, readme, old, new, message):
+    table = table_file(tmp_path)
+    views.write_readme(readme, table, hpf_table_file(tmp_path))
+    problems = views.check_readme(readme, table, hpf_table_file(tmp_path, old, new))
+    assert problems and any(message in line for line in problems), problems
+
+
+def test_hpf_columns_and_run_table_go_together(tmp_path, readme):
+    table, hpf = table_file(tmp_path), hpf_table_file(tmp_path)
+    problems = views.check_readme(readme, table, hpf)
+    assert len(problems) == 1 and "lacks lna_hpf's columns" in problems[0]
+    views.write_readme(readme, table, hpf)
+    problems = views.check_readme(readme, table)
+    assert len(problems) == 1 and "has lna_hpf's columns" in problems[0]
+
+
+def test_hpf_rows_must_not_repeat(tmp_path, readme):
+    hpf = hpf_table_file(tmp_path)
+    hpf.write_text(hpf.read_text() + hpf.read_text().splitlines(keepends=True)[-1])
+    with pytest.raises(views.ViewError, match="repeats"):
+        views.write_readme(readme, table_file(tmp_path), hpf)

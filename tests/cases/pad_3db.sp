@@ -8,8 +8,8 @@ Matched 3 dB resistive pad, fixture of the lnameas tests
 * Everything is at 290 K (.options temp). Note: an instance 'temp=' on a
 * resistor does not set its noise temperature in ngspice 45; use
 * .options temp or dtemp.
-* Writes noise.raw, ac_hi.raw, ac_lo.raw and ac_hi_again.raw (the same run) in the
-* current folder.
+* Writes noise.raw, ac_hi.raw, ac_lo.raw and ac_hi_again.raw (the same run) and
+* ac_stop.raw (2.4 to 5.9 GHz) in the current folder.
 .options temp=16.85 tnom=16.85
 .param k={pwr(10, 3/20)}
 Vs src 0 DC 0 AC 1
@@ -28,5 +28,7 @@ ac lin 21 5e9 10e9
 write ac_hi.raw frequency v(rfin) v(rfout)
 write ac_lo.raw frequency v(rfin) v(rfout)
 write ac_hi_again.raw frequency v(rfin) v(rfout)
+ac lin 141 2.4e9 5.9e9
+write ac_stop.raw frequency v(rfin) v(rfout)
 .endc
 .end
