@@ -9,7 +9,7 @@ ESD_GDS := build/gds/esd.gds
 HPF_GDS := build/gds/hpf.gds
 GDS := $(CORE_GDS) $(ESD_GDS) $(HPF_GDS)
 OSDI := build/lna.osdi
-BENCHES := ac noise sp tran startup loop range_edges tones kick ref model esd ripple recovery brownout
+BENCHES := ac noise sp tran startup loop range_edges tones kick ref model esd ripple recovery brownout blocker
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches and configurations run side by side; each signoff call spreads
 # its own corners and samples over the cores it is given

@@ -139,7 +139,7 @@ Crossings
 ---------
 
 Every block's shortest bench also ran at the crossings that the ranges allow (``make crossings``,
-record in ``doc/crossings.md``, extracted). No row was missed there. The worst cases were:
+record in ``doc/crossings.md``, extracted). No row of lna was missed there. The worst cases were:
 
 .. list-table::
    :header-rows: 1
@@ -300,12 +300,12 @@ behavioural model: its P1dB rows come from the transistors' own bisection.
 
 .. image:: plots/rejection_hpf.png
 
-.. image:: plots/nf_hpf.png
-
 .. include:: datasheet_hpf_tables.rst
 
 The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At the ss, 105 C, 1.35 V crossing, where lna
-alone reads 4.87 dB, the chain misses the specification's 5 dB (row nf_hot_crossing). With coils of
+alone reads 4.87 dB, the chain misses the specification's 5 dB with 5.31 dB (row nf_hot_crossing),
+and at ff, 105 C, 1.65 V with wcs passives it reads 5.24 dB (``make crossings``, where the
+rejection rows' misses at the crossings are listed too). With coils of
 Q = 10 and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot
 (design notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt
 (by 0.03 dB) and slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the wanted output

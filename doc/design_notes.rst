@@ -613,6 +613,11 @@ view_hpf, which each configuration sets in a one-line file of its spice include 
 branch: a view file that was left out stops ngspice on the undefined parameter, and any other value
 leaves the deck without an amplifier (design review F6). lna_hpf keeps lna's instance names
 (XCORE, XESD, XCOILS), so probes such as Q1's current through L1 read the same path in both views.
+ngspice draws every instance's mismatch while it expands the subcircuits, the branch that ``.if``
+then drops included (a deck of two agauss resistors, one of them in a false branch, shows it), so the fixed-seed samples of lna's mismatch rows are new draws since the
+shared decks hold lna_hpf too (gain step over mismatch at tt 10.17 to 10.42 dB, was 9.97 to
+10.42 dB; S11 high range -9.52 dB at worst, was -9.66 dB; ``make datasheet``). Every mismatch row
+still holds.
 A first try that let the configuration's include file define the deck's top subcircuit failed:
 signoff resolves the cells that a bench needs from the deck's own text, found none, and ngspice
 stopped on the unknown lna_core.

@@ -642,9 +642,9 @@ says otherwise.
      - The filter was sized by its NF at fast_hot, with the coils' loss at the corner's temperature.
        The chain reads 4.27 / 3.81 / 4.87 dB at tt / slow_cold / fast_hot; the rejection rows stay
        pending (design notes, "The front filter of lna_hpf"). lna alone reads 4.87 dB at the ss,
-       105 C, 1.35 V crossing, so the chain's NF misses 5 dB there: make crossings has not been run
-       on lna_hpf yet.
-     - Row nf at every corner.
+       105 C, 1.35 V crossing, so the chain's NF misses 5 dB there (5.31 dB) and at ff, 105 C,
+       1.65 V with wcs passives (5.24 dB), see F2.
+     - Row nf at every corner; row nf_hot_crossing; ``make crossings`` on lna_hpf.
    * - H2
      - CIN and L1 cannot tune out a series trap's capacitive in-band reactance: the common base's
        shunt parts move Zin on a circle of 50 ohm diameter, at most about 13 ohm inductive. A 1 nH

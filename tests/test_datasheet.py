@@ -166,3 +166,28 @@ def test_blocker_run_refuses_a_missing_figure_or_two_runs(tmp_path):
     (tmp_path / "spec" / "blocker" / "tt_blocker_dbm_-20.0").mkdir()
     with pytest.raises(datasheet.DatasheetError, match="2 blocker runs at tt"):
         datasheet.blocker_run(tmp_path, "tt")
+
+
+# a run of lna_hpf misses its pending rows and still counts
+
+def completed(stdout, returncode):
+    return datasheet.subprocess.CompletedProcess([], returncode, stdout, "")
+
+
+RUN = ("row gain_high, met: 14.7 dB (at least 12) at slow_cold\n"
+       "row rejection_5g8, missed: 14.8 dB (at least 20) at slow_cold\n"
+       "Not a sign-off. Configured netlists; runs in build/datasheet/hpf/spec\n")
+
+
+def test_a_run_that_only_missed_rows_counts():
+    assert datasheet.only_missed(completed(RUN, 1))
+
+
+@pytest.mark.parametrize("stdout, returncode", [
+    (RUN.replace("missed: 14.8 dB", "not measured: 1 of 1 runs gave no value"), 1),
+    (RUN.replace("Not a sign-off.", "SIGNOFF ERROR"), 1),
+    (RUN.replace("missed: 14.8 dB", "met: 20.8 dB"), 1),
+    (RUN, 2),
+])
+def test_a_failed_run_does_not_count(stdout, returncode):
+    assert not datasheet.only_missed(completed(stdout, returncode))

@@ -67,7 +67,7 @@ limits, the filter's rows from the source's EMF and a blocker row at -12 dBm. Th
 below gives its worst figures beside lna's. With coils of Q = 10 and the MIMs' 10 % spread over the
 corners, no filter found holds the rejection rows and the NF together (design notes, "The front
 filter of lna_hpf"): the rejection at 5.8 GHz misses 20 dB at tt and slow_cold, the rejection from 5.15
-to 5.5 GHz misses at tt and fast_hot, and the NF misses 5 dB at the ss, 105 C, 1.35 V crossing.
+to 5.5 GHz misses at tt and fast_hot, and the NF misses 5 dB at the hot crossings with wcs passives (`make crossings`).
 These rows are in `signoff/pending`. The filter's cell has its own configuration
 `signoff/hpf.toml` (DRC, LVS and its rejection between 50 ohm terminations).
 

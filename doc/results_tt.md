@@ -14,6 +14,7 @@ the corner. Do not edit by hand.
 | s11_high | tt | -12.74 | dB | configured | extracted core |
 | s11_low | tt | -17.37 | dB | configured | extracted core |
 | rejection_5g8 | tt | 10.5 | dB | configured | extracted core |
+| blocker_5g8 | tt blocker_dbm=-20 | 0.7878 | dB | configured | extracted core |
 | brownout_supply_current | tt depth=0 edge=1e-08 length=1e-07 | 3.016 | mA | configured | extracted core |
 | brownout_supply_current | tt depth=0 edge=1e-08 length=1e-06 | 3.265 | mA | configured | extracted core |
 | brownout_supply_current | tt depth=0 edge=1e-07 length=1e-07 | 3.059 | mA | configured | extracted core |
