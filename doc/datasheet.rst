@@ -302,16 +302,16 @@ behavioural model: its P1dB rows come from the transistors' own bisection.
 
 .. include:: datasheet_hpf_tables.rst
 
-The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At the ss, 105 C, 1.35 V crossing, where lna
-alone reads 4.87 dB, the chain misses the specification's 5 dB with 5.31 dB (row nf_hot_crossing),
-and at ff, 105 C, 1.65 V with wcs passives it reads 5.24 dB (``make crossings``, where the
-rejection rows' misses at the crossings are listed too). With coils of
-Q = 10 and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot
-(design notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt
-(by 0.03 dB) and slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the wanted output
-stays within 1 dB, where lna alone loses 4.6 dB (tt) and 7.6 dB (slow_cold) (``signoff sim
-signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12``, extracted). Q1's mean
-current still rises steeply under the blocker in both views, as the blocker table shows.
+The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At the ss, 105
+C, 1.35 V crossing, where lna alone reads 4.87 dB, the chain misses the specification's 5 dB with
+5.31 dB (row nf_hot_crossing), and at ff, 105 C, 1.65 V with wcs passives it reads 5.24 dB (``make
+crossings``, where the rejection rows' misses at the crossings are listed too). With coils of Q = 10
+and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot (design
+notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt (by 0.03 dB) and
+slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the wanted
+output stays within 1 dB, where lna alone loses 4.6 dB (tt) and 7.6 dB (slow_cold) (``signoff sim
+signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12``, extracted). Q1's mean current
+still rises steeply under the blocker in both views, as the blocker table shows.
 
 Views for system simulation
 ---------------------------

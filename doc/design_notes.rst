@@ -603,6 +603,13 @@ its five faults in 418 s. The longest single runs were the two tones runs at fas
 236 s); each ESD pin pair ran in at most 61 s and each range_edges corner in 113 to 130 s (run
 folders' file times of that run).
 
+With lna_hpf and the filter's cell added, the clean-clone ``.ci/run`` of 16cfdb4 (empty HOME,
+8 cores, five configurations side by side) took 1263 s: 53 s of tests, then the lna sign-off's
+spec in 757 s and its five faults in 427 s, which remain the critical path, while lna_hpf's spec
+took 479 s beside them. The longest single runs were lna_hpf's blocker runs (422 s at tt, 367 s
+at slow_cold) and the two tones runs at fast_hot (363 and 370 s); run folders' file times of that
+run.
+
 Benches shared by lna and lna_hpf
 ---------------------------------
 

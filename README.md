@@ -57,18 +57,18 @@ C1 on the south, RFOUT and VTANK on the east and VDD on the north.
 
 ## The front-filtered view, lna_hpf
 
-Where a 5 GHz WLAN radio shares the device, `lna_hpf` (`circuit/lna_hpf.spice`, the same five
-pins) puts two traps between the antenna pad and lna: a series trap (0.35 nH with 2.15 pF, open near
-5.8 GHz) and a shunt trap at the pad (8 nH with 97 fF to GND, a short near 5.7 GHz). In band the two
+Where a 5 GHz WLAN radio shares the device, `lna_hpf` (`circuit/lna_hpf.spice`, the same five pins)
+puts two traps between the antenna pad and lna: a series trap (0.35 nH with 2.15 pF, open near 5.8
+GHz) and a shunt trap at the pad (8 nH with 97 fF to GND, a short near 5.7 GHz). In band the two
 form an L match. The MIMs are the drawn leaf cell `hpf` (`layout/hpf.py`, 56 x 39 um), the coils are
 lumped models in `circuit/coils.spice` with Q = 10. It has its own configuration,
-`signoff/lna_hpf.toml`, with its own limits (not locked): the specification's rows at their
-limits, the filter's rows from the source's EMF and a blocker row at -12 dBm. The results table
-below gives its worst figures beside lna's. With coils of Q = 10 and the MIMs' 10 % spread over the
-corners, no filter found holds the rejection rows and the NF together (design notes, "The front
-filter of lna_hpf"): the rejection at 5.8 GHz misses 20 dB at tt and slow_cold, the rejection from 5.15
-to 5.5 GHz misses at tt and fast_hot, and the NF misses 5 dB at the hot crossings with wcs passives (`make crossings`).
-These rows are in `signoff/pending`. The filter's cell has its own configuration
+`signoff/lna_hpf.toml`, with its own limits (not locked): the specification's rows at their limits,
+the filter's rows from the source's EMF and a blocker row at -12 dBm. The results table below gives
+its worst figures beside lna's. With coils of Q = 10 and the MIMs' 10 % spread over the corners, no
+filter found holds the rejection rows and the NF together (design notes, "The front filter of
+lna_hpf"): the rejection at 5.8 GHz misses 20 dB at tt and slow_cold, the rejection from 5.15 to 5.5
+GHz misses at tt and fast_hot, and the NF misses 5 dB at the hot crossings with wcs passives (`make
+crossings`). These rows are in `signoff/pending`. The filter's cell has its own configuration
 `signoff/hpf.toml` (DRC, LVS and its rejection between 50 ohm terminations).
 
 ## Results
