@@ -610,6 +610,60 @@ took 479 s beside them. The longest single runs were lna_hpf's blocker runs (422
 at slow_cold) and the two tones runs at fast_hot (363 and 370 s); run folders' file times of that
 run.
 
+The NF of lna at the hot crossings
+----------------------------------
+
+lna_hpf's row nf_hot_crossing misses because lna alone reads 4.87 dB at ss, 105 C, 1.35 V with
+wcs passives, which leaves a front filter about 0.12 dB of loss. Three attempts lowered lna's own
+NF, each drawn (DRC and LVS of lna_core clean) and run in a separate work tree on the extracted
+core (``signoff sim signoff/lna.toml ac``, ``noise`` and ``sp`` at the three corners, ``noise
+--corner slow_cold --at temp=105`` on lna and on lna_hpf, and ac over 10 mismatch samples a
+corner). Figures are tt / slow_cold / fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - NF (dB)
+     - S11 high (dB)
+     - Step (dB)
+     - Hot crossing, lna / lna_hpf (dB)
+     - Worst S11 high over mismatch (dB)
+   * - Signed-off circuit
+     - 3.77 / 3.46 / 4.13
+     - -12.74 / -13.79 / -11.74
+     - 10.28 / 9.66 / 9.99
+     - 4.87 / 5.31
+     - -9.52 (fast_hot, ``make datasheet``)
+   * - 1. XRDQ 970 ohm to 4.1 kohm, XRSH 203 to about 530 ohm
+     - 3.23 / 2.98 / 3.52
+     - -9.57 / -10.52 / -8.72
+     - 10.99 / 9.58 / 10.36
+     - 4.30 / 4.73
+     - -6.95 (fast_hot), misses -8 dB
+   * - 2. as 1, XRSH 476 ohm, XCIN 21 to 14 fF, L2 2.3 to 1.85 nH
+     - 3.39 / 3.12 / 3.70
+     - -12.88 / -14.34 / -11.54
+     - 10.70 / 9.62 / 9.95
+     - 4.47 / 4.88
+     - -9.22 (fast_hot)
+   * - 3. as 2, L2 1.7 nH
+     - 3.33 / 3.06 / 3.65
+     - -12.92 / -14.62 / -11.49
+     - 10.62 / 9.61 / 9.85
+     - 4.39 / 4.79
+     - -9.18 (fast_hot)
+
+A higher tank Rp lowers the de-Q rppd's and the buffer's share of the noise against the tank's
+gain, but Q1's Cbc feedback lowers the input resistance as Rp rises, so the match pays (attempt
+1). A smaller secondary lowers the boost and brings the input back near 30 ohm. Attempt 3's sp
+bench lost its operating point at fast_hot, so its stability rows were not measured there.
+Attempt 2 holds every row that was run and brings lna_hpf to 4.88 dB at the crossing, but it
+changes lna: its gain rises by 3.6 dB, its S11 loses 0.2 dB of margin at fast_hot, and the fault
+patch on L2, the model cards, the datasheet and every other view of lna would move with it. It
+was not landed in this change, and its ESD, tones, loop, model and brown-out rows were not judged
+in a full sign-off run. The row stays pending until such a change lands.
+
 Benches shared by lna and lna_hpf
 ---------------------------------
 

@@ -711,8 +711,9 @@ the third attempt (LF1 0.5 nH, LF2 5 nH). The reviewer worked the cases by hand.
      - At the ss, 105 C, 1.35 V crossing lna alone reads 4.87 dB, which leaves a front filter about
        0.12 dB of loss; no filter of Q = 10 coils can hold 5 dB there.
      - misses nf
-     - None found: the row is kept and stays pending with its figure, 5.31 dB. Lowering lna's own NF
-       by about 0.4 dB at that crossing is the way to close it.
+     - The row is kept and stays pending with its figure, 5.31 dB. Three attempts lowered lna's
+       own NF (design notes, "The NF of lna at the hot crossings"); the second reached 4.88 dB in
+       a work tree but changes lna and every view of it, and is not landed.
      - Row nf_hot_crossing (slow_cold at 105 C).
    * - F3
      - By P1dB and the filter's rejection, 1 dB of desense at slow_cold comes near -13 dBm, so the
