@@ -658,11 +658,13 @@ A higher tank Rp lowers the de-Q rppd's and the buffer's share of the noise agai
 gain, but Q1's Cbc feedback lowers the input resistance as Rp rises, so the match pays (attempt
 1). A smaller secondary lowers the boost and brings the input back near 30 ohm. Attempt 3's sp
 bench lost its operating point at fast_hot, so its stability rows were not measured there.
-Attempt 2 holds every row that was run and brings lna_hpf to 4.88 dB at the crossing, but it
-changes lna: its gain rises by 3.6 dB, its S11 loses 0.2 dB of margin at fast_hot, and the fault
-patch on L2, the model cards, the datasheet and every other view of lna would move with it. It
-was not landed in this change, and its ESD, tones, loop, model and brown-out rows were not judged
-in a full sign-off run. The row stays pending until such a change lands.
+Attempt 2 brings lna_hpf to 4.88 dB at the crossing (4.81 dB at ff, 105 C, 1.65 V, wcs) and
+3.85 dB at tt. Every lna bench was also run with ``signoff sim`` at its rows' corners, and every row
+held, with margin lost on the step (0.42 dB), S11 high (0.2 dB, 0.3 dB over mismatch), P1dB (3 dB,
+now -28.5 and -19.4 dBm), the model's P1dB fit (0.29 dB of 0.5) and Q1's zap current (12.8 mA of
+22). It changes the coil set that the integrator draws (L2 from 2.3 to 1.85 nH), two fault
+patches, the model cards and every view of lna, and no full sign-off run was made of it, so it
+was not landed in this change. The row stays pending until such a change lands.
 
 Benches shared by lna and lna_hpf
 ---------------------------------
