@@ -4,8 +4,8 @@ Two-range UWB LNA on IHP SG13G2
 The LNA amplifies the antenna's signal of an impulse-radar presence and vital-sign sensor from
 7.375 to 8.375 GHz into the sampler that follows. It takes 50 ohm single-ended at RFIN and gives
 more than 12 dB of voltage gain, V(RFOUT)/V(RFIN), in its high range. RANGE selects a low range
-about 10 dB lower for close targets, so that a strong echo does not overload the sampler. It runs
-from 1.35 to 1.65 V and -40 to 105 C with nothing trimmed.
+about 10 dB lower at 7.875 GHz for close targets, so that a strong echo does not overload the
+sampler. It runs from 1.35 to 1.65 V and -40 to 105 C with nothing trimmed.
 
 The input is a common-base npn13G2 (eight unit devices) whose emitter sits on the primary L1 of a
 transformer. The inverted secondary L2 drives the base, so the input conductance is gm(1 + k n)
@@ -133,6 +133,11 @@ The specification's rows, the project's own rows for stability, large signals an
 the rows of the model are listed with their limits. Input power is the available power of the
 50 ohm source.
 
+The gain step (row gain_step) is judged at 7.875 GHz. Toward the band edges it narrows, because the
+high range's tank peaks in band while the shunted low range is much flatter (the gain plot at the
+top of this sheet), so that at one band edge it falls below 8 dB at slow_cold and at fast_hot and at
+most crossings of supply and temperature.
+
 .. include:: datasheet_tables.rst
 
 Crossings
@@ -231,6 +236,14 @@ The PTAT reference starts from a 100 us supply ramp with every node at 0 V at ea
 startup and supply_current). The plot shows the supply current of that ramp from the datasheet
 run.
 
+A supply that ramps up from 0 V, or returns after an interruption longer than 1 us, faster than a
+few times the supply clamp's trigger time constant (206 kohm and 8 pF, 1.6 us) turns the clamp on
+until about that time constant has passed, and the current that it draws then is limited only by the
+supply and its lead; the IP still starts. No row holds this case: the start-up rows ramp the supply
+in 100 us and the brown-out rows interrupt it for at most 1 us. A copy of the start-up bench's deck
+with a 1 us ramp, run once at the three corners outside the rows (extracted), reached the same Q1
+current as the 100 us ramp.
+
 .. image:: plots/startup.png
 
 Supply interruptions
@@ -242,7 +255,7 @@ the supply. The supply current peaks at 3.88 mA at worst (fast_hot, a return fro
 against 2.65 mA in steady operation there, and Q1's current is back within 1e-5 % 1 us after every
 return (rows brownout_supply_current and brownout_recovery, ``signoff run signoff/lna.toml``,
 extracted). The supply clamp's gate stays below 0.22 V through all of them, so the clamp does not
-fire on a returning supply. A supply that returns faster than 10 ns, or decoupling added on VDD,
+fire on these returns. A supply that returns faster than 10 ns, or decoupling added on VDD,
 raises that peak by C dV/dt.
 
 ESD
@@ -302,16 +315,20 @@ behavioural model: its P1dB rows come from the transistors' own bisection.
 
 .. include:: datasheet_hpf_tables.rst
 
-The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At the ss, 105
-C, 1.35 V crossing, where lna alone reads 4.87 dB, the chain misses the specification's 5 dB with
-5.31 dB (row nf_hot_crossing), and at ff, 105 C, 1.65 V with wcs passives it reads 5.24 dB (``make
-crossings``, where the rejection rows' misses at the crossings are listed too). With coils of Q = 10
-and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot (design
-notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt (by 0.03 dB) and
-slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the wanted
-output stays within 1 dB, where lna alone loses 4.6 dB (tt) and 7.6 dB (slow_cold) (``signoff sim
-signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12``, extracted). Q1's mean current
-still rises steeply under the blocker in both views, as the blocker table shows.
+The filter costs 0.35 to 0.74 dB of NF at the corners (the nf rows of both tables). At 105 C the
+chain misses the specification's 5 dB with wcs passives at every crossing run, slow transistors at
+either supply among them (5.24 to 5.31 dB), and on typical transistors and passives at 1.35 V by a
+few thousandths of a dB (5.005 dB; at 1.5 V it reads 4.99 dB, row nf_hot_crossing's tt column). The
+row nf_hot_crossing holds the worst of these, 5.31 dB at ss, 105 C, 1.35 V with wcs passives, where
+lna alone reads 4.87 dB. The figures are extracted, from ``signoff sim signoff/lna_hpf.toml noise
+--corner slow_cold,tt --at temp=105`` with ``--at vdd=1.35`` or ``--at vdd=1.65``, and from ``make
+crossings``, whose record lists the rejection rows' misses at the crossings too. With coils of
+Q = 10 and the MIMs' spread, no filter found held both the rejection rows and the NF at fast_hot
+(design notes, "The front filter of lna_hpf"), so the 5.8 GHz rejection misses 20 dB at tt (by 0.03
+dB) and slow_cold, and the 5.15 to 5.5 GHz rejection at tt and fast_hot. Under a -12 dBm blocker the
+wanted output stays within 1 dB, where lna alone loses 4.6 dB (tt) and 7.6 dB (slow_cold) (``signoff
+sim signoff/lna.toml blocker --corner tt,slow_cold --at blocker_dbm=-12``, extracted). Q1's mean
+current still rises steeply under the blocker in both views, as the blocker table shows.
 
 Views for system simulation
 ---------------------------

@@ -757,3 +757,22 @@ the third attempt (LF1 0.5 nH, LF2 5 nH). The reviewer worked the cases by hand.
      - Its limit is the schematic's least figure over the corners less 1 dB (5.7 dB), so it holds
        the extraction to the schematic.
      - Row hpf_rejection.
+
+Review of the documents' claims
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The gain step lacked its frequency, the clamp was said never to fire on a returning supply,
+       and lna_hpf's NF to miss at two crossings only.
+     - wrong figure
+     - Narrowed in datasheet, README and pending list.
+     - The runs the datasheet names.

@@ -3,8 +3,8 @@
 A low-noise amplifier for the receive path of an impulse-radar presence and vital-sign sensor. It
 takes 50 ohm single-ended from the antenna and gives at least 12 dB of voltage gain, V(RFOUT)/V(RFIN),
 across 7.375 to 8.375 GHz into the sampler. RANGE = 1 selects the high-gain range, RANGE = 0 a range
-about 10 dB lower for close targets. It runs from 1.35 to 1.65 V and -40 to 105 C with nothing
-trimmed.
+about 10 dB lower at 7.875 GHz for close targets. It runs from 1.35 to 1.65 V and -40 to 105 C with
+nothing trimmed.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditions, every row at
 the three corners, crossings, stability, noise contributions, the main curves and the views for a
@@ -67,9 +67,11 @@ the filter's rows from the source's EMF and a blocker row at -12 dBm. The result
 its worst figures beside lna's. With coils of Q = 10 and the MIMs' 10 % spread over the corners, no
 filter found holds the rejection rows and the NF together (design notes, "The front filter of
 lna_hpf"): the rejection at 5.8 GHz misses 20 dB at tt and slow_cold, the rejection from 5.15 to 5.5
-GHz misses at tt and fast_hot, and the NF misses 5 dB at the hot crossings with wcs passives (`make
-crossings`). These rows are in `signoff/pending`. The filter's cell has its own configuration
-`signoff/hpf.toml` (DRC, LVS and its rejection between 50 ohm terminations).
+GHz misses at tt and fast_hot, and at 105 C the NF misses 5 dB with wcs passives at every crossing
+run, slow transistors at either supply among them, and on typical transistors and passives at 1.35 V
+by a few thousandths of a dB (`make crossings` and the datasheet's lna_hpf section). These rows are
+in `signoff/pending`. The filter's cell has its own configuration `signoff/hpf.toml` (DRC, LVS and
+its rejection between 50 ohm terminations).
 
 ## Results
 
